@@ -1,0 +1,92 @@
+"""Running ngspice from gonbeat's command benches.
+
+signoff starts a command bench in the project's root with SIGNOFF_HEADER (the
+corner's models, temperature, seed and .params), SIGNOFF_NETLIST (the leaf
+cells, schematic or extracted) and SIGNOFF_DIR (this run's folder). A deck is
+built here from those two files, the parent blocks that the bench needs
+(vco, fdc, gonbeat_core, which are not cells) and the bench's own body, and
+ngspice runs it on one thread in its own folder. Any ngspice error, a missing
+output file or a failed .meas that the bench reads raises SimError, and the
+bench exits non-zero: a simulation that can't run is never a pass.
+"""
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+PARENTS = {"vco": "analog/vco.sp", "fdc": "analog/fdc.sp", "gonbeat_core": "analog/gonbeat_core.sp"}
+ERRORS = re.compile(r"^(error|.*fatal|.*timestep too small|.*singular matrix|.*aborted)", re.I | re.M)
+
+
+class SimError(RuntimeError):
+    pass
+
+
+def env(name):
+    value = os.environ.get(name)
+    if not value:
+        raise SimError(f"{name} is not set: run this bench through signoff (signoff sim signoff/gonbeat.toml BENCH)")
+    return value
+
+
+def corner():
+    """The corner's supply, logic rail, temperature and name, from signoff's environment."""
+    return {"name": env("SIGNOFF_CORNER"), "vdd": float(env("SIGNOFF_VDD")),
+            "vddd": float(env("SIGNOFF_VDDD")), "temp": float(env("SIGNOFF_TEMP"))}
+
+
+def spiceinit(folder):
+    pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]
+    lines += [f"osdi {pdk}/osdi/{name}.osdi" for name in ("mosvar", "psp103", "psp103_nqs", "r3_cmc")]
+    lines += [f"setcs sourcepath = ( $sourcepath '{ROOT}' '{pdk}/models' )"]
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def deck(title, body, parents=(), header=None, netlist=None):
+    """Title, the corner header, the leaf cells, the parent blocks and the body."""
+    header = header or env("SIGNOFF_HEADER")
+    netlist = netlist or env("SIGNOFF_NETLIST")
+    text = [title, f".include {header}", f".include {netlist}"]
+    text += [f".include {ROOT / PARENTS[p]}" for p in parents]
+    return "\n".join(text) + "\n" + body.replace("$ROOT", str(ROOT)) + "\n.end\n"
+
+
+def start(folder, name, text):
+    """Write NAME.sp in its own folder and start ngspice on it (one thread)."""
+    folder = Path(folder) / name
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log = open(folder / f"{name}.log", "w")
+    return folder, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+                                    stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+
+
+def finish(folder, process, name, outputs=()):
+    """Wait for a run; raise SimError on an error exit, an ngspice error or a missing output."""
+    code = process.wait()
+    log = (Path(folder) / f"{name}.log").read_text(errors="replace")
+    found = ERRORS.search(log)
+    if code != 0 or found:
+        raise SimError(f"{name}: ngspice exit {code}: {found.group(0) if found else log[-400:]}")
+    for out in outputs:
+        if not (Path(folder) / out).exists():
+            raise SimError(f"{name}: {out} was not written")
+    return log
+
+
+def run(folder, name, text, outputs=()):
+    path, process = start(folder, name, text)
+    return path, finish(path, process, name, outputs)
+
+
+def main_guard(main):
+    """Run main(); a SimError ends the bench with exit 1 and its message."""
+    try:
+        main()
+    except SimError as error:
+        print(f"bench error: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,164 @@
+"""The start-up trim search on transistors, as cal_ctrl makes it (DR4).
+
+Each deck holds one ring: the P or N half behind in_short, or the replica on
+VCM with TRIM 1000 and REF high. A mismatch sample gives each ring its own
+seed (ring_header), so the three rings are independent and the same ring
+draws the same devices in every deck of one run.
+
+The count that cal_ctrl forms over 16 cycles is 6.4 counts per MHz of beat
+per half (2 FDCs x 2 edges per beat period x 1.6 us), so
+    count = round(6.4 * (beat_P + beat_N)),
+12.8 counts per MHz of the mean beat. A count above THRESHOLD clears the trial
+bit (rtl/cal_ctrl.sv). Where a count lies within 2 counts of the threshold,
+the chip may decide either way, so the search follows both branches and
+returns every code that it can reach.
+"""
+import re
+from pathlib import Path
+
+import numpy as np
+
+import spicerun
+
+THRESHOLD = 27          # rtl/cal_ctrl.sv: a count above it clears the bit
+COUNTS_PER_MHZ = 6.4    # per half, 16 cycles at 10 MHz
+BRANCH = 2              # counts either side of the threshold: both ways
+VCM = 0.30
+SETTLE, WINDOW = 0.1e-6, 0.3e-6   # VTUNE settles in some 10 ns (10 tau = 0.1 us); 0.3 us holds 4 to 12 periods
+
+RING = """
+VDD vdd 0 {vdd}
+VHI hi 0 {vddd}
+VCAL cal 0 0
+VCM vcm 0 %(vcm)g
+XIS vinp vinn vcm cal xp xn hi 0 in_short
+VT0 t0 0 {b0*vddd}
+VT1 t1 0 {b1*vddd}
+VT2 t2 0 {b2*vddd}
+VT3 t3 0 {b3*vddd}
+.ic v(xv.xr.a0)={vdd} v(xv.xr.b0)=0
+.options method=gear reltol=1e-4
+""" % {"vcm": VCM}
+# the vco instance of each ring: P and N behind in_short, the replica on VCM
+VCO = {"p": "XV xp t0 t1 t2 t3 0 vdd 0 ph ph90 vco",
+       "n": "XV xn t0 t1 t2 t3 0 vdd 0 ph ph90 vco",
+       "r": "XV vcm 0 0 0 hi hi vdd 0 ph ph90 vco"}
+SEED_OFFSET = {"p": 1, "n": 2, "r": 3}
+
+
+def ring_header(folder, ring):
+    """The corner header with this ring's own seed.
+
+    The P, N and replica rings are three instances with independent
+    mismatch. Each ring is simulated alone (one ring a deck), so each deck
+    takes the sample's seed s from signoff's header and uses 1000 s + 1, + 2
+    or + 3: fixed for the sample, different for each ring. The nominal
+    corners have no mismatch models, so the seed changes nothing there."""
+    text = Path(spicerun.env("SIGNOFF_HEADER")).read_text()
+    found = re.search(r"^\.option seed=(\d+)", text, re.M)
+    seed = int(found.group(1)) if found else 0
+    text = re.sub(r"^\.option seed=\d+.*$", "", text, flags=re.M)
+    path = Path(folder) / f"header_{ring}.spice"
+    path.write_text(f".option seed={1000 * seed + SEED_OFFSET[ring]}\n" + text)
+    return str(path)
+
+
+def bits(code):
+    return " ".join(f"b{b}={(code >> b) & 1}" for b in range(4))
+
+
+def freq(t, v, level, t_from, t_to):
+    """Frequency from rising crossings of level inside [t_from, t_to]."""
+    i = np.nonzero((v[:-1] < level) & (v[1:] >= level))[0]
+    tc = t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+    tc = tc[(tc >= t_from) & (tc <= t_to)]
+    if len(tc) < 4:
+        raise spicerun.SimError(f"only {len(tc)} crossings between {t_from:.3g} and {t_to:.3g} s: no oscillation")
+    return (len(tc) - 1) / (tc[-1] - tc[0])
+
+
+class Rings:
+    """Runs the three-ring decks of one corner and sample in one folder."""
+
+    def __init__(self, folder):
+        self.folder, self.corner, self.n = folder, spicerun.corner(), 0
+
+    def run(self, code, ring, points):
+        """Frequencies (Hz) of one ring ('p', 'n' or 'r') at each point.
+
+        points: list of (vinp, vinn); each holds SETTLE then WINDOW."""
+        self.n += 1
+        name = f"ring{self.n:02d}_{ring}"
+        vdd = self.corner["vdd"]
+        seg = SETTLE + WINDOW
+        pwl_p, pwl_n = [], []
+        for k, (vp, vn) in enumerate(points):
+            t0 = k * seg
+            pwl_p += [f"{t0 + (1e-9 if k else 0):.6e} {vp}", f"{t0 + seg:.6e} {vp}"]
+            pwl_n += [f"{t0 + (1e-9 if k else 0):.6e} {vn}", f"{t0 + seg:.6e} {vn}"]
+        body = (f".param {bits(code)}\n" + RING + VCO[ring] + "\n"
+                + f"VINP vinp 0 pwl({' '.join(pwl_p)})\nVINN vinn 0 pwl({' '.join(pwl_n)})\n"
+                + ".control\nsave ph\n"
+                + f"tran 1n {len(points) * seg:.6e} 0 0.2n\n"
+                + "wrdata ring.txt ph\n.endc\n")
+        (self.folder / name).mkdir(parents=True, exist_ok=True)
+        text = spicerun.deck(f"trim search: ring {ring}, code {code}", body, parents=("vco",),
+                             header=ring_header(self.folder / name, ring))
+        folder, _ = spicerun.run(self.folder, name, text, outputs=("ring.txt",))
+        data = np.loadtxt(folder / "ring.txt")
+        t, v = data[:, 0], data[:, 1]
+        return [freq(t, v, vdd / 2, k * seg + SETTLE, (k + 1) * seg) for k in range(len(points))]
+
+    def pair(self, code, points):
+        """P and N at one code: {'p': [...], 'n': [...]}."""
+        return {"p": self.run(code, "p", points), "n": self.run(code, "n", points)}
+
+    def count(self, f_ref, fp, fn):
+        return int(round(COUNTS_PER_MHZ * ((fp - f_ref) + (fn - f_ref)) / 1e6))
+
+
+def search(rings):
+    """The controller's search on transistors, both branches near the threshold.
+
+    Returns (f_ref, {code: (f_P, f_N)} at zero input, reachable final codes,
+    the untrimmed pair offset f_P - f_N at code 1000 in Hz)."""
+    f_ref = rings.run(8, "r", [(VCM, VCM)])[0]
+    first = rings.pair(8, [(VCM, VCM)])
+    table = {8: (first["p"][0], first["n"][0])}
+
+    def at(code):
+        if code not in table:
+            got = rings.pair(code, [(VCM, VCM)])
+            table[code] = (got["p"][0], got["n"][0])
+        return table[code]
+
+    finals = set()
+
+    def step(code, bit):
+        trial = code | (1 << bit)
+        n = rings.count(f_ref, *at(trial))
+        choices = []
+        if n <= THRESHOLD + BRANCH:
+            choices.append(trial)                 # kept
+        if n > THRESHOLD - BRANCH:
+            choices.append(trial & ~(1 << bit))   # cleared
+        for c in choices:
+            if bit == 0:
+                finals.add(c)
+            else:
+                step(c, bit - 1)
+
+    step(8, 3)
+    return f_ref, table, sorted(finals), first["p"][0] - first["n"][0]
+
+
+def nominal(rings, f_ref, table):
+    """The code that the controller reaches with exact counts (no branching)."""
+    code = 8
+    for bit in (3, 2, 1, 0):
+        trial = code | (1 << bit)
+        if trial not in table:
+            got = rings.pair(trial, [(VCM, VCM)])
+            table[trial] = (got["p"][0], got["n"][0])
+        code = trial if rings.count(f_ref, *table[trial]) <= THRESHOLD else trial & ~(1 << bit)
+    return code

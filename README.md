@@ -1,0 +1,66 @@
+# gonbeat
+
+gonbeat is an open-loop ring-VCO ADC for energy-harvesting sensor chips on
+IHP SG13G2. It runs unregulated from the 0.70 to 0.80 V harvester rail, from
+0 to 70 C, and aims at 54 dB SNDR over a 20 kHz band. A replica ring sets
+f_REF about 2 MHz below the two main rings at every corner; flip-flop mixers
+turn each main ring into a beat of a few MHz in quadrature; XOR FDCs count
+the beat edges at 10 MHz; level shifters pass the four FDC bitstreams to the
+1.2 V logic, where a start-up search (cal_ctrl) sets a 4-bit trim of both
+tune networks. Decimation is off-chip (issue 3: Python CIC and SNDR).
+
+This is the first cut (issue 1): every analog block in transistors, the
+controller in RTL co-simulated with them, and a bench for every transistor
+row of the specification. The model, dsp/, the drawn ring and the logic's
+flow are not built yet; signoff/pending lists them.
+
+## Block diagram
+
+```
+ VINP -> in_short -XP-> vco P (tune_net+ring_vco) -PH0-> dff_mix IP (CLK=R0)  -> fdc -> lvl_up -> FD0
+                                                     \-> dff_mix QP (CLK=R90) -> fdc -> lvl_up -> FD1
+ VINN -> in_short -XN-> vco N (same cell)          -PH0-> dff_mix IN (CLK=R0)  -> fdc -> lvl_up -> FD2
+                                                     \-> dff_mix QN (CLK=R90) -> fdc -> lvl_up -> FD3
+ VCM  ----------------> vco R (same cell: REF=1, TRIM=1000) -PH0=R0, PH90=R90 (replica quadrature taps)
+ CLK (10 MHz, 1.2 V) -> clock buffer (0.75 V) -> fdc;  CLK -> cal_ctrl
+ FD[3:0] -> cal_ctrl (1.2 V): CAL -> in_short; TRIM[3:0] -> vco P, vco N; DONE, ERR
+```
+
+The converter output is D = count(FD2, FD3) - count(FD0, FD1), which rises
+with VINP - VINN.
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up and the two commands
+
+On a fresh machine of the project's kind (chip: ngspice, Icarus, Yosys, the
+IHP SG13G2 kit under $PDK_ROOT and `signoff` on PATH), with this checkout:
+
+    bash .ci/run          # installs what it uses, runs the tests (signoff run signoff/gonbeat.toml)
+    make converter        # the whole converter at the typical corner, prints its figures
+
+`make converter` runs `signoff sim signoff/gonbeat.toml converter --corner tt`
+(five decks side by side, about 70 minutes on five cores). To run it at
+another corner: `GONBEAT_CONVERTER_ALL=1 signoff sim signoff/gonbeat.toml
+converter --corner ss_cold`.
+
+The test command is `signoff run signoff/gonbeat.toml`. signoff is a tool
+that the project needs (the sign-off of the chip machine); its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending, which .ci/run prints.
+
+## Bench run times
+
+RUN_TIMES
+
+## Files
+
+| path | what |
+|---|---|
+| analog/ | one block a file: tune_net, ring_vco, vco, in_short, dff_mix, saff, fdc, lvl_up, gonbeat_core |
+| rtl/cal_ctrl.sv | the start-up trim search (1.2 V logic) |
+| benches/ | converter, beat_mc, vco_inl (command benches), vco_start, ring_noise (decks), ctrl_rtl (controller bench), blocks/ (block decks run by hand) |
+| signoff/ | gonbeat.limits.toml (locked copy), gonbeat.toml (benches and own rows), pending |
+| docs/ | design-notes.md (each failure, cause and fix), review.md (the review table) |

@@ -1,0 +1,83 @@
+# gonbeat design notes
+
+Each design failure met so far, with its cause and its fix, and the runs
+that sized the design. "Session run" means a run made by hand during the
+design session of 2026-12-19 from the deck named; those decks and their
+waveforms were not kept unless a bench is named.
+
+## First run: one ring at three corners (issue 1, DR1, DR6)
+
+Deck: ring_vco alone with an ideal VTUNE source stepped through
+V* = VDD - VTUNE = 0.60 to 0.34 V, 0.6 us a step (session run). Ring current
+I and frequency f per corner (ring devices 8u/0.32u):
+
+| V* (V) | tt f / I | ss_cold f / I | ff_hot f / I |
+|---|---|---|---|
+| 0.50 | 53.5 MHz / 38.0 uA | 24.2 MHz / 15.8 uA | 99.0 MHz / 78.5 uA |
+| 0.46 | 34.7 / 22.0 | 12.2 / 7.1 | 75.4 / 53.8 |
+| 0.42 | 20.1 / 11.3 | 5.0 / 2.7 | 54.3 / 34.7 |
+| 0.38 | 10.1 / 5.1 | (below 0.42 V not resolved) | 36.5 / 20.7 |
+
+The charge per cycle, I / (16 f V*), is 80 to 100 fF a node and moves
+little, so f = I / (16 C V*) holds. Solving the tune network
+I = (VDD - V* - VIN)/R1 + (VDD - V*)/R2 - Gb V* against these curves
+(session script) gave R1 = 150 kohm, R2 = 22 kohm: V* = 0.47 / 0.43 / 0.38 V,
+f = 15.0 / 24.7 / 38.1 MHz, K = -7.0 / -7.9 / -8.4 MHz/V at
+ss_cold / tt / ff_hot. So f_REF spreads 2.6x, not the 4 to 7x that DR1
+feared, because W/L = 25 keeps V* low and the headroom VDD - V* from
+collapsing at ss_cold; K spreads only +/-10 % because it depends on V*, not
+on the headroom. A 250 kohm bleed leg put the replica 1.93 to 2.03 MHz below
+the mains at code 1000 at all three corners (estimate).
+
+Check on transistors (session run, main vco at code 1000 and the replica,
+VIN = 0.30 V, 3 us): f_main / f_REF / beat = 26.08 / 24.03 / 2.06 MHz at tt,
+15.81 / 13.79 / 2.02 MHz at ss_cold, 40.80 / 38.83 / 1.96 MHz at ff_hot;
+VDD current of the two rings 31.3 uA at tt. f_REF at ss_cold is 13.8 MHz,
+above the 13 MHz that DR10 asks for.
+
+Trim sizing from the same curves: the beat moves 0.105 MHz per 1 % of R at
+ss_cold, 0.17 at tt and 0.25 at ff_hot. One unit of 0.76 % of R gives 16
+codes over -5.3 to +6.1 % of R: +/-0.6 MHz of beat at ss_cold and 0.19 MHz a
+step at ff_hot, inside the plan's 0.3 MHz step.
+
+## Failures and fixes
+
+1. **Tap inverter could not take the ring's swing.** The ring nodes swing
+   VTUNE..VDD; a plain inverter on VSS sees VGS = VTUNE (0.25 to 0.45 V)
+   when 'off'. First fix, a cross-coupled restorer with PMOS inputs, failed
+   too: its rail-to-rail NMOS pair (VGS = VDD) beat the PMOS (VGS = V*) and
+   the tap never toggled (session run, tt). Fix: the pull-down path is two
+   NMOS in series, one gated by the ring node itself (nearly off at
+   VGS = VTUNE), one by the cross couple; PMOS 4u/0.13u against NMOS
+   0.15u/1u.
+2. **Feedforward resistors stalled the ring.** rppd 0.5u x 60u (31 kohm)
+   made a stable mid-rail DC point at V* = 0.40 V (all A and B at 0.53 V):
+   at those currents the inverters' output resistance is far above 31 kohm.
+   310 kohm (rppd 0.5u x 600u) oscillated, but its area added some 27 fF a
+   node (C_eff 120 fF instead of 57). Fix: 310 kohm in rhigh (0.5u x 114u),
+   a fifth of the area.
+3. **Ring devices 4u/0.65u needed too much V*.** At ss_cold the ring needed
+   0.52 V for 8 uA, leaving 0.18 V of headroom. Fix: 8u/0.32u (same 2.56 um2
+   area for matching, W/L 25): some 60 mV less V*.
+4. **Simulation step set by the output step.** `tran 20p 6u 0 50p` took
+   3 minutes a ring: ngspice limits the step to the print step. With
+   `tran 1n T 0 0.2n` a ring costs about 10 s of CPU per us, with the
+   frequency within 0.1 % of the 50 ps run.
+5. **Converter run time (DR8).** One 26 us converter deck (three rings, four
+   mixers, four FDCs, four level shifters, about 900 devices, cal_ctrl in
+   d_cosim) cost 107 s of CPU per 0.3 us with gear and reltol 1e-3: about
+   2.6 hours a corner on one thread. Causes: every device is evaluated at
+   every Newton iteration (about 12 ms an iteration), 5 to 11 iterations a
+   time point, and XSPICE cuts trtol to 1 when 'A' devices are present,
+   which tripled the time points. trap was 20 % faster but stopped with
+   'timestep too small' at a restorer node; xtrtol=7 stopped the same way;
+   gmin, rshunt, vntol and abstol changed nothing. Fix: gear with xtrtol=4
+   (1.45x), and the converter bench runs two decks side by side, each with
+   its own reset and calibration (A: -200, -100, 0 mV; B: +100, +200 mV),
+   one thread each; the bench checks that both reached the same code.
+6. **Controller threshold.** Keeping or clearing each bit against 26 ends
+   up to a whole step low (second review, case 3); 28 ended up to 0.33 MHz
+   high in the controller bench (case large_step_worst). Counts are whole
+   numbers, so the decision switches at threshold + 0.5; the centre is 25.6
+   counts and half a 0.3 MHz step is 1.9 counts: 27. The controller bench
+   then passes all 36 cases, worst beat error 0.225 MHz (ctrl_rtl bench).
