@@ -13,6 +13,9 @@ fdc_margin_ns    floor(f_REF / (2 f_BF,max)) / f_REF - 1.1 / f_CLK: how much
                  highest beat (DR4, DR10); negative breaks the FDC edge rule
 pair_offset_mhz  f_P - f_N at code 1000 and zero input, untrimmed (DR7)
 beat0_mhz        mean zero-input beat at the nominal code, codes_reachable
+drift_beat_low_mhz, drift_beat_high_mhz   at ff_hot only: the codes that the
+                 search reaches at 0.70 V and 0 C, held at 0.80 V and 70 C
+                 (second review, case 1)
 """
 import math
 import sys
@@ -50,6 +53,16 @@ def main():
     print(f"beat_low_mhz = {low:.4f}")
     print(f"beat_high_mhz = {high:.4f}")
     print(f"fdc_margin_ns = {margin * 1e9:.2f}")
+    if spicerun.corner()["name"] == "ff_hot":
+        # Second review, case 1: a fast die calibrates at 0.70 V and 0 C,
+        # then the rail charges to 0.80 V and the die warms to 70 C with the
+        # code held. The same seeds give the same rings (the same die).
+        cold = trim.Rings(rings.folder / "cold", vdd=0.70, temp=0)
+        _, _, held, _ = trim.search(cold)
+        lo = rings.pair(held[0], [(trim.VCM + half, trim.VCM + half)])
+        hi = rings.pair(held[-1], [(trim.VCM - half, trim.VCM - half)])
+        print(f"drift_beat_low_mhz = {(min(lo['p'][0], lo['n'][0]) - f_ref) / 1e6:.4f}")
+        print(f"drift_beat_high_mhz = {(max(hi['p'][0], hi['n'][0]) - f_ref) / 1e6:.4f}")
 
 
 if __name__ == "__main__":

@@ -28,14 +28,14 @@ SETTLE, WINDOW = 0.1e-6, 0.3e-6   # VTUNE settles in some 10 ns (10 tau = 0.1 us
 
 RING = """
 VDD vdd 0 {vdd}
-VHI hi 0 {vddd}
+VHI hi 0 {vhi}
 VCAL cal 0 0
 VCM vcm 0 %(vcm)g
 XIS vinp vinn vcm cal xp xn hi 0 in_short
-VT0 t0 0 {b0*vddd}
-VT1 t1 0 {b1*vddd}
-VT2 t2 0 {b2*vddd}
-VT3 t3 0 {b3*vddd}
+VT0 t0 0 {b0*vhi}
+VT1 t1 0 {b1*vhi}
+VT2 t2 0 {b2*vhi}
+VT3 t3 0 {b3*vhi}
 .ic v(xv.xr.a0)={vdd} v(xv.xr.b0)=0
 .options method=gear reltol=1e-4
 """ % {"vcm": VCM}
@@ -46,8 +46,9 @@ VCO = {"p": "XV xp t0 t1 t2 t3 0 vdd 0 ph ph90 vco",
 SEED_OFFSET = {"p": 1, "n": 2, "r": 3}
 
 
-def ring_header(folder, ring):
-    """The corner header with this ring's own seed.
+def ring_header(folder, ring, vdd=None, temp=None):
+    """The corner header with this ring's own seed (and, for the held-code
+    case, another supply and temperature).
 
     The P, N and replica rings are three instances with independent
     mismatch. Each ring is simulated alone (one ring a deck), so each deck
@@ -58,6 +59,14 @@ def ring_header(folder, ring):
     found = re.search(r"^\.option seed=(\d+)", text, re.M)
     seed = int(found.group(1)) if found else 0
     text = re.sub(r"^\.option seed=\d+.*$", "", text, flags=re.M)
+    if vdd is not None:
+        text, n = re.subn(r"^\.param vdd=.*$", f".param vdd={vdd}", text, flags=re.M)
+        if n != 1:
+            raise spicerun.SimError("the header has no single .param vdd line")
+    if temp is not None:
+        text, n = re.subn(r"^\.temp .*$", f".temp {temp}", text, flags=re.M)
+        if n != 1:
+            raise spicerun.SimError("the header has no single .temp line")
     path = Path(folder) / f"header_{ring}.spice"
     path.write_text(f".option seed={1000 * seed + SEED_OFFSET[ring]}\n" + text)
     return str(path)
@@ -80,8 +89,11 @@ def freq(t, v, level, t_from, t_to):
 class Rings:
     """Runs the three-ring decks of one corner and sample in one folder."""
 
-    def __init__(self, folder):
+    def __init__(self, folder, vhi=None, vdd=None, temp=None):
+        """vhi: the 1.2 V rail on the switch gates (default: the corner's);
+        vdd, temp: another supply and temperature than the corner's."""
         self.folder, self.corner, self.n = folder, spicerun.corner(), 0
+        self.vhi, self.vdd, self.temp = vhi or self.corner["vddd"], vdd, temp
 
     def run(self, code, ring, points):
         """Frequencies (Hz) of one ring ('p', 'n' or 'r') at each point.
@@ -89,21 +101,21 @@ class Rings:
         points: list of (vinp, vinn); each holds SETTLE then WINDOW."""
         self.n += 1
         name = f"ring{self.n:02d}_{ring}"
-        vdd = self.corner["vdd"]
+        vdd = self.vdd or self.corner["vdd"]
         seg = SETTLE + WINDOW
         pwl_p, pwl_n = [], []
         for k, (vp, vn) in enumerate(points):
             t0 = k * seg
             pwl_p += [f"{t0 + (1e-9 if k else 0):.6e} {vp}", f"{t0 + seg:.6e} {vp}"]
             pwl_n += [f"{t0 + (1e-9 if k else 0):.6e} {vn}", f"{t0 + seg:.6e} {vn}"]
-        body = (f".param {bits(code)}\n" + RING + VCO[ring] + "\n"
+        body = (f".param {bits(code)} vhi={self.vhi}\n" + RING + VCO[ring] + "\n"
                 + f"VINP vinp 0 pwl({' '.join(pwl_p)})\nVINN vinn 0 pwl({' '.join(pwl_n)})\n"
                 + ".control\nsave ph\n"
                 + f"tran 1n {len(points) * seg:.6e} 0 0.2n\n"
                 + "wrdata ring.txt ph\n.endc\n")
         (self.folder / name).mkdir(parents=True, exist_ok=True)
         text = spicerun.deck(f"trim search: ring {ring}, code {code}", body, parents=("vco",),
-                             header=ring_header(self.folder / name, ring))
+                             header=ring_header(self.folder / name, ring, self.vdd, self.temp))
         folder, _ = spicerun.run(self.folder, name, text, outputs=("ring.txt",))
         data = np.loadtxt(folder / "ring.txt")
         t, v = data[:, 0], data[:, 1]

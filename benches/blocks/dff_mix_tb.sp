@@ -297,6 +297,13 @@ foreach pol 0 1
     let resm = vecmax(band*time) - te3
     let band = (v(x1.sb1) gt 0.2*vdd) and (v(x1.sb1) lt 0.8*vdd) and (time gt te3) and (time lt te3 + tclk)
     let reso = vecmax(band*time) - te3
+    * (0 when the node never entered the band)
+    if resm lt 0
+      let resm = 0
+    end
+    if reso lt 0
+      let reso = 0
+    end
     if resm gt resmax
       let resmax = resm
     end

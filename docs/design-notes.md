@@ -81,3 +81,26 @@ step at ff_hot, inside the plan's 0.3 MHz step.
    numbers, so the decision switches at threshold + 0.5; the centre is 25.6
    counts and half a 0.3 MHz step is 1.9 counts: 27. The controller bench
    then passes all 36 cases, worst beat error 0.225 MHz (ctrl_rtl bench).
+7. **Mismatch with one ring a deck.** The trim search first ran the three
+   rings in one deck, so that a sample drew the same devices in every deck;
+   the rings that a deck did not measure sat unpowered but were still
+   evaluated, and a sample took 10 to 18 minutes of CPU. Each ring now runs
+   alone with a seed of its own derived from the sample's (1000 s + 1, 2, 3
+   for P, N and the replica: benches/trim.py). A session run at ss_cold,
+   sample 1, showed the draws act: P 15.829 MHz, N 15.718 MHz, replica
+   13.760 MHz at code 1000. A later `.option seed` after signoff's header did
+   not override it (three seeds gave the same frequency), so the bench writes
+   the header anew with its own seed line.
+8. **beat_mc cost.** With 0.3 + 0.6 us a point a sample took about 10
+   minutes; settling 0.1 us (10 time constants of VTUNE) and a 0.3 us window
+   (4 to 12 periods, crossings interpolated) brought it to 4 to 5 minutes
+   at tt and ss_cold and 8 at ff_hot, where the held-code case runs a second
+   search (session runs, loaded machine). The lowest and highest beats are
+   taken at the lowest and highest reachable codes, where they lie: a beat
+   rises with the code (each bit shorts a segment) and falls with its own
+   input.
+9. **INL numerics (DR9).** DR9 asked for 5 ps maximum steps. A ring costs
+   about 2 ms a Newton iteration; 11 us at 5 ps is some 4 hours a corner.
+   The bench uses 0.2 ns and reports repeat_ppm: 0.0001 ppm at tt and
+   1.19 ppm at ss_cold (session runs), inside the 2 ppm row; the INL was
+   0.014 % at tt and 0.004 % at ss_cold.
