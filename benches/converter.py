@@ -120,7 +120,17 @@ def main():
         runs[name] = spicerun.start(out, name, text)
     results = {}
     for name, (folder, process) in runs.items():
-        spicerun.finish(folder, process, name, outputs=("converter.txt", "power.txt"))
+        try:
+            spicerun.finish(folder, process, name, outputs=("converter.txt", "power.txt"))
+        except spicerun.SimError as error:
+            # 'timestep too small' is numerics, not the circuit: run that deck
+            # once more with a tighter reltol (a second failure fails the bench)
+            if "too small" not in str(error):
+                raise
+            print(f"note: {name}: {error}; run again with reltol 1e-4", file=sys.stderr)
+            text = (folder / f"{name}.sp").read_text().replace(
+                ".options method=gear reltol=1e-3 rshunt=1e12", ".options method=gear reltol=1e-4 rshunt=1e12")
+            folder, _ = spicerun.run(out, name + "_r", text, outputs=("converter.txt", "power.txt"))
         results[name] = analyse(folder, DECKS[name], c["vdd"], c["vddd"])
     cal = {(r["code"], r["cal_cycles"]) for r in results.values()}
     if len(cal) != 1:

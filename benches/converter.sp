@@ -11,8 +11,10 @@ converter: gonbeat_core in transistors with cal_ctrl co-simulated (d_cosim, Icar
 * Supplies: VDD = {vdd}, VDDD = {vddd} (the corner's 1.2 V rail), VCM 0.30 V.
 * Run time (DR8): gear, reltol 1e-3. trap, and xtrtol of 4 or 7 (XSPICE
 * cuts trtol to 1 when 'A' devices are present), were faster but stopped
-* with 'timestep too small' at a tap restorer or a CAL node. Only the nodes
-* that the post-processing reads are saved.
+* with 'timestep too small' at a tap restorer or a CAL node; so did the
+* -200 mV deck at 0.58 us with plain gear, which rshunt = 1e12 (1 pS from
+* every node to ground, 0.75 pA at most) carried past. Only the nodes that
+* the post-processing reads are saved.
 
 * step values (differential, V) and their count; converter.py sets them
 .param s0=-0.2 s1=-0.1 s2=0 s3=0.1 s4=0.2 nsteps=5
@@ -47,7 +49,7 @@ AOUT [trim3_d trim2_d trim1_d trim0_d cal_d done_d err_d] [trim3 trim2 trim1 tri
 .ic v(xcore.xvn.xr.a0)={vdd} v(xcore.xvn.xr.b0)=0
 .ic v(xcore.xvr.xr.a0)={vdd} v(xcore.xvr.xr.b0)=0
 
-.options method=gear reltol=1e-3
+.options method=gear reltol=1e-3 rshunt=1e12
 
 .control
 shell iverilog -g2012 -o cal_ctrl_cosim.vvp -s cal_ctrl_cosim $ROOT/benches/cal_ctrl_cosim.sv $ROOT/rtl/cal_ctrl.sv

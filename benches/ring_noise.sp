@@ -50,7 +50,9 @@ ring_noise: phase noise ESTIMATE of the main ring from .noise on one biased stag
 *   L    = 10 log10( 10^(L_pm/10) + 10^(L_fm/10) )
 *   FOM  = -L + 20 log10(f0 / df) - 10 log10(P / 1 mW)
 * S_i at 100 kHz carries the stage's 1/f noise with Gamma_rms rather than
-* Gamma_dc (smaller in a differential ring), which overstates its 1/f part.
+* Gamma_dc (smaller in a differential ring), which overstates its 1/f part;
+* L_pm from S_i at 10 MHz (white part only) is printed for comparison, not
+* judged.
 * Check (printed, not judged): the tune network's output noise at 1 MHz
 * against sqrt(4 k T R12), R12 its output resistance from two ops: the rppd
 * (r3_cmc) thermal noise must appear in .noise.
@@ -302,6 +304,14 @@ foreach c 1 2 3
   let is = -i(vddb) - $xb1 - $xc1
   let id = -i(vdb)
   echo "case $c: IB $xb1 A, IC $xc1 A, VTUNE error B $&eb V, C $&ec V, stage current from VDD $&is A, into the drain $&id A"
+  set ok = 0
+  if (abs(eb) lt 1e-4) and (abs(ec) lt 1e-4)
+    set ok = 1
+  end
+  if $ok eq 0
+    set bad = 1
+    echo "ring_noise: VTUNE of circuit B or C off target in case $c"
+  end
   set pl = $curplot
   noise v(db) iinj dec 10 1k 10meg
   strcmp chg $curplot $pl
@@ -313,7 +323,9 @@ foreach c 1 2 3
   * dec 10 from 1 kHz: point 20 is 100 kHz, point 30 is 1 MHz
   let s = inoise_spectrum[20]^2
   let s1m = inoise_spectrum[30]^2
+  let s10m = inoise_spectrum[40]^2
   set si_$c = "$&s"
+  set sw_$c = "$&s10m"
   echo "case $c: S_i at 100 kHz $&s A2/Hz, at 1 MHz $&s1m A2/Hz"
 end
 set itn = $xc1
@@ -377,7 +389,9 @@ let kmhz = kv/1e6
 let cff = cnode*1e15
 let ptn = vdd*$itn*1e6
 echo "V* $&vst V, I_tn $itn A (ring alone $&ptn uW), C_node $&cff fF, K $&kmhz MHz/V, S_vin $sv V2/Hz"
+let lw = 10*log10(m*g2*($sw_1 + $sw_2)/2/(2*qmax^2*(2*pi*df)^2))
 echo "L_pm with input at mid swing (not judged) $&lmid dBc/Hz"
+echo "L_pm with S_i read at 10 MHz, white part only (not judged) $&lw dBc/Hz"
 set ok = 0
 if (f0 gt 0) and (p gt 0) and (lpm lt 0) and (lfm lt 0) and (fom gt 0)
   set ok = 1

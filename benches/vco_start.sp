@@ -8,12 +8,12 @@ vco_start: start-up of one vco from A(i) = B(i) and from a slow VDD ramp (DR3)
 *   run 1  latched common-mode state: .ic holds A(i) = B(i) = VDD for even i;
 *          the odd nodes are left to the operating point, where each
 *          inverter with a high input pulls A(i) = B(i) low (by symmetry).
-*          VDD at {vdd} from t = 0; transient 3 us.
+*          VDD at {vdd} from t = 0; transient 2 us.
 *   run 2  the plain operating point: .ic holds the even nodes at the value
 *          that an .op without .ic gives (an op ignores .ic), so the ring
 *          starts from the symmetric DC solution where every stage sits near
 *          its switching point with A(i) = B(i), the state that an .op start
-*          leaves. VDD at {vdd}; transient 3 us.
+*          leaves. VDD at {vdd}; transient 2 us.
 *   run 3  VDD ramp 0 -> {vdd} over tramp from t = 0, all nodes from 0 V
 *          (.ic at 0 V); saved from tramp - 2 us to tramp + 3 us.
 * .ic without uic: the operating point is solved with the listed nodes held,
@@ -35,7 +35,7 @@ vco_start: start-up of one vco from A(i) = B(i) and from a slow VDD ramp (DR3)
 * The start time is the third edge of that final run of edges.
 * Figures:
 *   start_ic_us    the later start of runs 1 and 2, from t = 0; if a ring
-*                  never oscillates the run length (3) is printed
+*                  never oscillates the run length (2) is printed
 *   start_ramp_us  run 3: start time minus tramp, 0 when the ring already
 *                  oscillates at the end of the ramp; if it never does, the
 *                  saved time after the ramp (3) is printed
@@ -71,8 +71,18 @@ C9 ph90 0 10f
 .control
 set num_threads=1
 set noinit
+* bad12, bad3: set when a run of 1 and 2, or run 3, did not reach its end;
+* its figures are then not printed (an 'if' on a missing vector is false)
+set bad12 = 0
+set bad3 = 0
 * the symmetric DC solution (op ignores .ic)
+set pl = $curplot
 op
+strcmp chg $curplot $pl
+if $chg eq 0
+  set bad12 = 1
+  echo "vco_start: op failed"
+end
 let vm = v(x1.xr.a0)
 set vm = "$&vm"
 let d = v(x1.xr.a0) - v(x1.xr.b0)
@@ -92,8 +102,10 @@ foreach r 1 2 3
     reset
   end
   save v(ph0) v(vdd1) v(x1.xr.a0) v(x1.xr.b0) v(x1.xr.a1) v(x1.xr.b1)
+  set pl = $curplot
   if $r lt 3
-    tran 0.1n 3u 0 0.2n
+    set tstop = 2e-6
+    tran 0.1n 2u 0 0.2n
   else
     * tmax 10 ns: while VDD ramps the ring's own edges set the step (gear,
     * reltol 1e-4); only the end of the ramp is saved
@@ -101,7 +113,21 @@ foreach r 1 2 3
     let t2b = tramp + 3u
     set t2a = "$&t2a"
     set t2b = "$&t2b"
+    set tstop = $t2b
     tran 0.1n $t2b $t2a 10n
+  end
+  strcmp chg $curplot $pl
+  set ok = 0
+  if ($chg ne 0) and (time[length(time)-1] ge ($tstop - 1n))
+    set ok = 1
+  end
+  if $ok eq 0
+    echo "vco_start: run $r stopped early"
+    if $r lt 3
+      set bad12 = 1
+    else
+      set bad3 = 1
+    end
   end
   let a0 = v(x1.xr.a0)[0]
   let b0 = v(x1.xr.b0)[0]
@@ -194,14 +220,16 @@ foreach r 1 2 3
   let tsus = ts*1e6
   let t3us = t3*1e6
   echo "run $r oscillating $&ok, third edge of the last run at $&t3us us, start $&tsus us"
-  if $r eq 2
+  if ($r eq 2) and ($bad12 eq 0)
     let start_ic_us = $tsmax*1e6
     let f_start_mhz = $fst
     echo "start_ic_us = $&start_ic_us"
     echo "f_start_mhz = $&f_start_mhz"
   end
 end
-let start_ramp_us = $tsr*1e6
-echo "start_ramp_us = $&start_ramp_us"
+if $bad3 eq 0
+  let start_ramp_us = $tsr*1e6
+  echo "start_ramp_us = $&start_ramp_us"
+end
 .endc
 .end
