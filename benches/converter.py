@@ -28,6 +28,7 @@ power_uw        VDD power plus the magnitudes of the input and VCM sources'
 """
 import os
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -39,6 +40,9 @@ T_CLK, T_EDGE0, T_RELEASE = 100e-9, 50e-9, 230e-9
 T0, T_STEP, SETTLE, COUNTED = 8.30e-6, 3.5e-6, 3, 32
 NAMES = ("clk", "done", "err", "cal", "trim0", "trim1", "trim2", "trim3",
          "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
+OPTIONS = ".options method=gear reltol=1e-3 rshunt=1e12"
+RETRY = ("method=gear reltol=1e-3 rshunt=1e12 abstol=1e-10 vntol=1e-5",
+         "method=gear reltol=1e-3 rshunt=1e10 gmin=1e-10")
 DECKS = {"conv_m200": (-0.2,), "conv_m100": (-0.1,), "conv_0": (0.0,), "conv_p100": (0.1,), "conv_p200": (0.2,)}
 
 
@@ -118,20 +122,28 @@ def main():
     for name, steps in DECKS.items():
         text = spicerun.deck(f"converter {name}: steps {steps}", body(steps), parents=("vco", "fdc", "gonbeat_core"))
         runs[name] = spicerun.start(out, name, text)
-    results = {}
-    for name, (folder, process) in runs.items():
-        try:
-            spicerun.finish(folder, process, name, outputs=("converter.txt", "power.txt"))
-        except spicerun.SimError as error:
-            # 'timestep too small' is numerics, not the circuit: run that deck
-            # once more with a tighter reltol (a second failure fails the bench)
-            if "too small" not in str(error):
-                raise
-            print(f"note: {name}: {error}; run again with reltol 1e-4", file=sys.stderr)
-            text = (folder / f"{name}.sp").read_text().replace(
-                ".options method=gear reltol=1e-3 rshunt=1e12", ".options method=gear reltol=1e-4 rshunt=1e12")
-            folder, _ = spicerun.run(out, name + "_r", text, outputs=("converter.txt", "power.txt"))
-        results[name] = analyse(folder, DECKS[name], c["vdd"], c["vddd"])
+    # A deck that stops with 'timestep too small' (numerics, not the
+    # circuit: see benches/converter.sp) starts again at once with other
+    # tolerances; a deck that fails every way fails the bench.
+    retries = {name: list(RETRY) for name in runs}
+    results, waiting = {}, dict(runs)
+    while waiting:
+        for name, (folder, process) in list(waiting.items()):
+            if process.poll() is None:
+                continue
+            del waiting[name]
+            try:
+                spicerun.finish(folder, process, folder.name, outputs=("converter.txt", "power.txt"))
+            except spicerun.SimError as error:
+                if "too small" not in str(error) or not retries[name]:
+                    raise
+                options = retries[name].pop(0)
+                print(f"note: {folder.name}: {error}; again with .options {options}", file=sys.stderr)
+                text = (out / name / f"{name}.sp").read_text().replace(OPTIONS, f".options {options}")
+                waiting[name] = spicerun.start(out, f"{name}_{len(RETRY) - len(retries[name])}", text)
+                continue
+            results[name] = analyse(folder, DECKS[name], c["vdd"], c["vddd"])
+        time.sleep(5)
     cal = {(r["code"], r["cal_cycles"]) for r in results.values()}
     if len(cal) != 1:
         raise spicerun.SimError(f"the decks calibrated differently: {sorted(cal)}")

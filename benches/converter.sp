@@ -13,8 +13,10 @@ converter: gonbeat_core in transistors with cal_ctrl co-simulated (d_cosim, Icar
 * cuts trtol to 1 when 'A' devices are present), were faster but stopped
 * with 'timestep too small' at a tap restorer or a CAL node; so did the
 * -200 mV deck at 0.58 us with plain gear, which rshunt = 1e12 (1 pS from
-* every node to ground, 0.75 pA at most) carried past. Only the nodes that
-* the post-processing reads are saved.
+* every node to ground, 0.75 pA at most) carried past; the +100 mV deck
+* then stopped at 2.0 us at a ring node. benches/converter.py reruns a deck
+* that stops so with other tolerances. Only the nodes that the
+* post-processing reads are saved.
 
 * step values (differential, V) and their count; converter.py sets them
 .param s0=-0.2 s1=-0.1 s2=0 s3=0.1 s4=0.2 nsteps=5

@@ -31,9 +31,11 @@ ring_noise: phase noise ESTIMATE of the main ring from .noise on one biased stag
 *   the mean of the rising and the falling edge.
 *   Why not the self-biased switching point: V* / 2 (0.2 to 0.25 V) is
 *   below threshold, so a stage with input = output carries a crowbar
-*   current some tens of times below the current that charges the node in
-*   the running ring, and its noise with it; that point is printed (not
-*   judged) as "input at mid swing" for comparison.
+*   current two or more orders of magnitude below the current that charges
+*   the node in the running ring, where the input has all but finished its
+*   swing when the output crosses mid swing (circuit A measures it); its
+*   noise is as much lower. That point is printed (not judged) as "input at
+*   mid swing" for comparison.
 * Circuit C, tune_net alone (VIN 0.30 V, code 1000) with a noiseless DC
 *   current source into VTUNE set as in B (VTUNE = circuit A's mean VTUNE,
 *   so it carries the ring's current I_tn); .noise at VTUNE with the VIN

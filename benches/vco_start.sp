@@ -11,9 +11,10 @@ vco_start: start-up of one vco from A(i) = B(i) and from a slow VDD ramp (DR3)
 *          VDD at {vdd} from t = 0; transient 2 us.
 *   run 2  the plain operating point: .ic holds the even nodes at the value
 *          that an .op without .ic gives (an op ignores .ic), so the ring
-*          starts from the symmetric DC solution where every stage sits near
-*          its switching point with A(i) = B(i), the state that an .op start
-*          leaves. VDD at {vdd}; transient 2 us.
+*          starts from the DC solution that an .op start leaves, A(i) = B(i)
+*          (the ring is symmetric in A and B): every stage near its
+*          switching point where that is the only solution, or a latched
+*          common-mode state where one exists. VDD at {vdd}; transient 2 us.
 *   run 3  VDD ramp 0 -> {vdd} over tramp from t = 0, all nodes from 0 V
 *          (.ic at 0 V); saved from tramp - 2 us to tramp + 3 us.
 * .ic without uic: the operating point is solved with the listed nodes held,
@@ -21,17 +22,17 @@ vco_start: start-up of one vco from A(i) = B(i) and from a slow VDD ramp (DR3)
 * stuck ring, as if it had sat there; uic would start every unlisted node at
 * 0 V, a state no circuit has, and the tune network's own settling would
 * disturb the start. At t = 0 the held nodes are released.
-* Nothing breaks the A/B symmetry on purpose: run 2 leaves its symmetric
-* point only through numerical residue, far smaller than the thermal noise
-* of a real ring (some 0.3 mV rms on a 20 fF node), so its start time here
-* is an upper bound of the real one.
+* Nothing breaks the A/B symmetry on purpose: runs 1 and 2 leave A(i) = B(i)
+* only through numerical residue (some 1e-12 V), far smaller than the
+* thermal noise of a real ring (some 0.3 mV rms on a 20 fF node), so a start
+* time here is an upper bound of the real one.
 * VIN stays at 0.30 V and TRIM3 on the 1.2 V rail during the ramp: VIN lifts
 * VTUNE and so starves the ring while VDD is low (the harder case).
 * Oscillating: PH0 (0..VDD tap) makes full-swing edges, a rising edge when it
 * passes 0.8 VDD after being below 0.2 VDD and a falling edge the reverse
 * (VDD the instantaneous supply), and from there on to the end of the run no
-* two edges lie more than tgap = 200 ns apart (over 5 half periods of the
-* slowest corner, 14 MHz) and the last edge lies within tgap of the end.
+* two edges lie more than tgap = 200 ns apart (over 5 half periods at
+* ss_cold, 15.8 MHz) and the last edge lies within tgap of the end.
 * The start time is the third edge of that final run of edges.
 * Figures:
 *   start_ic_us    the later start of runs 1 and 2, from t = 0; if a ring
@@ -39,7 +40,8 @@ vco_start: start-up of one vco from A(i) = B(i) and from a slow VDD ramp (DR3)
 *   start_ramp_us  run 3: start time minus tramp, 0 when the ring already
 *                  oscillates at the end of the ramp; if it never does, the
 *                  saved time after the ramp (3) is printed
-*   f_start_mhz    run 1: frequency over its last 1 us (rising edges)
+*   f_start_mhz    run 1: frequency over its last 1 us (rising edges); 0
+*                  if it has fewer than two rising edges there
 * The sign-off tool supplies models, .temp, vdd and vddd; by hand, prepend
 * the corner's .lib lines, .temp and .param vdd=.. vddd=.. after the title.
 .include analog/tune_net.sp

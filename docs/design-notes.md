@@ -104,3 +104,43 @@ step at ff_hot, inside the plan's 0.3 MHz step.
    The bench uses 0.2 ns and reports repeat_ppm: 0.0001 ppm at tt and
    1.19 ppm at ss_cold (session runs), inside the 2 ppm row; the INL was
    0.014 % at tt and 0.004 % at ss_cold.
+10. **StrongARM flip-flop stuck half-discharged (fdc).** With rail-to-rail
+    inputs, once IN settles the input device on the losing side is off, so
+    that side had no path to ground and the latch sat 20 to 50 ns between
+    states when IN moved at the decision instant (block bench, tt and ss).
+    Fix: an always-on short between the input pair's drains.
+11. **StrongARM settling at ss_cold (fdc).** Even with the short, settling
+    took about 45 ns at ss_cold: minimum-length latch devices barely conduct
+    near mid-rail at a high threshold. Fix: long-channel cross-coupled pairs
+    (NMOS 0.6u/0.5u, PMOS 1.5u/0.2u); settling 11 ns at ss_cold in the
+    block bench. The 'previous sample' register is three flip-flops on
+    alternate edges, so no register relies on a clock-to-Q versus hold race.
+12. **Mixer latches could not settle at ss_cold (dff_mix).** The first
+    two-flop cut had a 47.5 ns settling time constant at ss_cold; at a
+    balanced sample Q moved on a falling clock edge (block bench: 4 misses
+    at 20 and 25 MHz). Cause: the sg13_lv threshold is far higher at
+    l = 0.13u. Fix: latch-loop devices NMOS 0.3u/0.5u and PMOS 0.6u/0.26u
+    (tau 1.86 ns) and a third flop; Q lags two replica periods more, the
+    same in every mixer. The margin at ss_cold and 25 MHz is thin (stage A
+    settled in 35.99 ns against 36.0 ns, block bench).
+13. **Phase noise short of the plan.** ring_noise (an estimate from .noise
+    on one stage biased through tune_net, session runs) gives L(100 kHz)
+    = -87.0 / -88.9 / -91.2 dBc/Hz and FOM 156.3 to 156.8 dB at ss_cold /
+    tt / ff_hot, against the plan's FOM of 160.5 dB at ff_hot (stretch
+    row ring_fom). The tune network's FM part is 10 to 14 dB under the
+    stage's own noise. Open: the SNDR row waits for the model (issue 3),
+    which will show whether this binds.
+14. **Device count and simulation time.** The mixers (56 devices each) and
+    FDCs (about 90 each with their flip-flop) are more than half of the
+    converter's devices, and every device is evaluated at every Newton
+    iteration. Open: a lighter mixer and FDC would shorten every converter
+    run (DR8).
+15. **Converter decks stop on numerics.** With gear and reltol 1e-3 the
+    -200 mV deck stopped with 'timestep too small' at 0.58 us (node CALB of
+    in_short) in two runs; rshunt = 1e12 and four other tolerance sets each
+    carried it past (session runs to 0.75 us). In the first CI run of this
+    session the +100 mV deck then stopped at 2.0 us at a ring node. The
+    bench now reruns a stopped deck at once with other tolerances (abstol
+    1e-10 and vntol 1e-5, then rshunt 1e10 and gmin 1e-10), and fails when
+    none carries it. The kit's note (gear with reltol 1e-4) costs three
+    times the run time, which CI can't hold.
