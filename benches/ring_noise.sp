@@ -21,7 +21,9 @@ ring_noise: phase noise ESTIMATE of the main ring from .noise on one biased stag
 *   too) and the two rhigh 0.5u x 114u feedforward resistors (far ends at
 *   vmid, an AC ground). Its own tune_net (VIN 0.30 V, code 1000) carries a
 *   noiseless DC current source from VDD into VTUNE, set (secant, 8 ops) so
-*   that VTUNE equals circuit A's mean VTUNE; 1 F holds VTUNE at AC ground
+*   that VTUNE equals circuit A's mean VTUNE (with the falling-edge bias
+*   the stage's NMOS alone takes about the ring's current, so the source may
+*   come out negative, a sink); 1 F holds VTUNE at AC ground
 *   as the shared VTUNE of 16 stages does (the tune network's noise is the
 *   FM part below, so it is kept out of S_i). Gate held by a DC source at
 *   vin_r or vin_f, drain held at vmid through 1 MH (DC short, AC open).

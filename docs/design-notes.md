@@ -144,3 +144,22 @@ step at ff_hot, inside the plan's 0.3 MHz step.
     1e-10 and vntol 1e-5, then rshunt 1e10 and gmin 1e-10), and fails when
     none carries it. The kit's note (gear with reltol 1e-4) costs three
     times the run time, which CI can't hold.
+16. **DR3 miss at ff_hot: the ring stays in A(i) = B(i).** vco_start
+    (session runs by a helper, and the CI run) finds the ring stuck at
+    ff_hot from the plain operating point and from the latched common-mode
+    state: even nodes 0.46 V, odd nodes 0.76 V, VTUNE 0.45 V; a 42 mV
+    differential kick decays below 0.1 mV in 30 ns, so it is a stable
+    state, not a symmetry artefact. At tt and ss_cold the ring starts in
+    0.31 us and 0.25 us; after a 50 us VDD ramp it oscillates at all three
+    corners. Cause: at ff_hot the inverters hold their rails against the
+    310 kohm feedforward and the weak latch. Open (row start_ic pending):
+    stronger common-mode breaking at ff_hot, staying above the 31 kohm that
+    made a mid-rail DC point at tt. The converter and the trim benches start
+    each ring from a differential .ic, so their rows are not affected.
+17. **Phase-noise estimate bias (ring_noise).** At the self-biased switching
+    point (V*/2) the stage sits below threshold and the noise came out
+    about 23 dB low (L_pm -112 dBc/Hz at tt, beyond what a ring can reach).
+    The deck biases the stage where a node crosses mid-swing, with its
+    input nearly at the end of its own swing, and averages rising and
+    falling edges. Its 1/f part dominates at 100 kHz; the white part alone
+    would give a FOM near 165 dB (printed, not judged).
