@@ -53,7 +53,19 @@ everything that failed is on signoff/pending, which .ci/run prints.
 
 ## Bench run times
 
-RUN_TIMES
+Measured on this machine, one ngspice thread a run (session runs of
+2026-12-19 on a loaded machine unless a CI run is named; CPU minutes).
+
+| bench | tt | ss_cold | ff_hot | note |
+|---|---|---|---|---|
+| converter, one deck (reset, calibration, one 35-cycle step: 11.8 us) | about 70 | not run | not run | 1 us of the whole core costs about 6 CPU-minutes (gear, reltol 1e-3) |
+| converter, one corner (five decks side by side) | about 6 CPU-hours, 75 to 90 minutes of wall time | - | - | over the 40 minutes that DR8 asked to report; CI runs tt only (signoff/pending) |
+| beat_mc, one mismatch sample | 4.6 | 3.9 | 8.1 | ff_hot runs the held-code case too; 10 samples a corner |
+| vco_inl | 7.6 | 11.0 | not timed | ss_cold runs the 1.08 V rail case too |
+| vco_start (50 us ramp) | 8.1 | 5.2 | 11.3 | DR3's 1 ms ramp: over 48 CPU-minutes at tt, unfinished (estimate 1 to 3 hours a corner) |
+| ring_noise | 1.9 | 1.6 | 2.8 | |
+| ctrl_rtl | under 1 | - | - | RTL, no corners |
+
 
 ## Files
 

@@ -163,3 +163,9 @@ step at ff_hot, inside the plan's 0.3 MHz step.
     input nearly at the end of its own swing, and averages rising and
     falling edges. Its 1/f part dominates at 100 kHz; the white part alone
     would give a FOM near 165 dB (printed, not judged).
+18. **INL numerics at ff_hot (DR9).** In the CI run of 2026-12-20 the
+    repeated point of the INL run moved 7.75 ppm at ff_hot (0.0001 ppm at
+    tt, 1.19 at ss_cold), over the 2 ppm row, while the INL itself was
+    0.038 %. The ring runs at 41 MHz there, so a 0.2 ns step is a larger
+    share of a period. Open (row repeat pending): a smaller step for the
+    INL run only at the fast corner, or longer windows.
