@@ -34,20 +34,22 @@ with VINP - VINN.
 Worst figure of each row over its corners and mismatch samples, from the
 CI run of this session (`bash .ci/run` on a clean clone of commit 3906abb,
 started 2026-12-20 00:03; the figures are the benches' own lines in its run
-folders). Every ring is still the schematic one: the drawn and extracted
+folders; the converter's figures are its decks' own outputs, read with
+benches/converter.py's analysis at 01:35, when the +100 mV deck, rerun
+after it stopped on numerics, was still running). Every ring is still the schematic one: the drawn and extracted
 vco is issue 2 (signoff/pending). "pending" names a row on signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | sndr (model) | >= 54 dB | - | - | - | pending: model not built (issue 3) |
 | sndr_60, sndr_40k (stretch) | >= 60 dB; >= 54 dB over 40 kHz | - | - | - | not built (issue 3) |
-| cal_cycles | <= 100 cycles | still running at 01:10 | not run | not run | pending at ss_cold, ff_hot (run time) |
-| beat0_p, beat0_n | 1.5 to 2.5 MHz | still running | not run | not run | pending at ss_cold, ff_hot (run time) |
-| counts_rise | >= 1 count | still running | not run | not run | pending at ss_cold, ff_hot (run time) |
+| cal_cycles | <= 100 cycles | 80 | not run | not run | pending at ss_cold, ff_hot (run time) |
+| beat0_p, beat0_n | 1.5 to 2.5 MHz | 2.115 / 2.115 | not run | not run | pending at ss_cold, ff_hot (run time) |
+| counts_rise | >= 1 count | -20, -9, 0, (+100 mV still running), +20: steps of 9 to 11 so far | not run | not run | pending at ss_cold, ff_hot (run time) |
 | beat_low (10 samples) | >= 0.5 MHz | 1.089 | 1.183 | 0.983 | met |
 | beat_high (10 samples) | <= 3.5 MHz | 3.176 | 3.106 | 3.250 | met |
 | inl | <= 0.1 % | 0.014 | 0.004 | 0.038 | met on the schematic ring |
-| power | <= 50 uW | still running | - | - | pending (numerics) |
+| power | <= 50 uW | 37.3 | - | - | met (tt only, by the specification) |
 | kvco_model | <= 5 % | - | - | - | pending: model not built (issue 3) |
 | own: fdc_margin (10 samples) | >= 0 ns | 14.5 | 34.6 | 18.8 | met |
 | own: drift_beat_low / high (10 samples, review case 1) | 0.5 to 3.5 MHz | - | - | 0.684 / 3.038 | met |
@@ -55,7 +57,7 @@ vco is issue 2 (signoff/pending). "pending" names a row on signoff/pending.
 | own: repeat (DR9) | <= 2 ppm | 0.0001 | 1.19 | 7.75 | pending: misses at ff_hot |
 | own: start_ic (DR3) | <= 1 us | 0.31 | 0.25 | never | pending: ring stuck at ff_hot |
 | own: start_ramp (50 us ramp) | <= 1 us | 0 | 0 | 0 | met |
-| own: cal_err | 0 | still running | not run | not run | pending at ss_cold, ff_hot (run time) |
+| own: cal_err | 0 | 0 (code 1001) | not run | not run | pending at ss_cold, ff_hot (run time) |
 | own: ctrl_rtl | 0 failures | 0 of 36 | - | - | met |
 | own: ring_fom (stretch) | >= 160.5 dB | - | - | 156.3 | unmet (stretch, estimate) |
 
