@@ -138,7 +138,9 @@ def main():
                 if "too small" not in str(error) or not retries[name]:
                     raise
                 options = retries[name].pop(0)
-                print(f"note: {folder.name}: {error}; again with .options {options}", file=sys.stderr)
+                # recorded in the run folder: signoff reads every printed line as a figure
+                with open(out / "reruns.txt", "a") as log:
+                    log.write(f"{folder.name}: {error}; again with .options {options}\n")
                 text = (out / name / f"{name}.sp").read_text().replace(OPTIONS, f".options {options}")
                 waiting[name] = spicerun.start(out, f"{name}_{len(RETRY) - len(retries[name])}", text)
                 continue

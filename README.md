@@ -34,9 +34,13 @@ with VINP - VINN.
 Worst figure of each row over its corners and mismatch samples, from the
 CI run of this session (`bash .ci/run` on a clean clone of commit 3906abb,
 started 2026-12-20 00:03; the figures are the benches' own lines in its run
-folders; the converter's figures are its decks' own outputs, read with
-benches/converter.py's analysis at 01:35, when the +100 mV deck, rerun
-after it stopped on numerics, was still running). Every ring is still the schematic one: the drawn and extracted
+folders; the converter printed them at tt after rerunning its +100 mV deck,
+which had stopped on numerics, but its run was not counted: signoff reads
+every printed line as a figure, and the bench had printed a note of the
+rerun; it now writes that note to reruns.txt). That run ended SIGNOFF FAIL on
+the rows start_ic and repeat at ff_hot, which it found and which are now on
+signoff/pending; the commit that CI runs after this session is the first
+with both fixes. Every ring is still the schematic one: the drawn and extracted
 vco is issue 2 (signoff/pending). "pending" names a row on signoff/pending.
 
 | row | limit | tt | ss_cold | ff_hot | state |
@@ -45,7 +49,7 @@ vco is issue 2 (signoff/pending). "pending" names a row on signoff/pending.
 | sndr_60, sndr_40k (stretch) | >= 60 dB; >= 54 dB over 40 kHz | - | - | - | not built (issue 3) |
 | cal_cycles | <= 100 cycles | 80 | not run | not run | pending at ss_cold, ff_hot (run time) |
 | beat0_p, beat0_n | 1.5 to 2.5 MHz | 2.115 / 2.115 | not run | not run | pending at ss_cold, ff_hot (run time) |
-| counts_rise | >= 1 count | -20, -9, 0, (+100 mV still running), +20: steps of 9 to 11 so far | not run | not run | pending at ss_cold, ff_hot (run time) |
+| counts_rise | >= 1 count | -20, -9, 0, +9, +20: least step 9 | not run | not run | pending at ss_cold, ff_hot (run time) |
 | beat_low (10 samples) | >= 0.5 MHz | 1.089 | 1.183 | 0.983 | met |
 | beat_high (10 samples) | <= 3.5 MHz | 3.176 | 3.106 | 3.250 | met |
 | inl | <= 0.1 % | 0.014 | 0.004 | 0.038 | met on the schematic ring |

@@ -169,3 +169,9 @@ step at ff_hot, inside the plan's 0.3 MHz step.
     0.038 %. The ring runs at 41 MHz there, so a 0.2 ns step is a larger
     share of a period. Open (row repeat pending): a smaller step for the
     INL run only at the fast corner, or longer windows.
+19. **A printed note voided the converter's figures.** In the CI run of
+    2026-12-20 the converter printed every figure at tt (cal_cycles 80,
+    beat0 2.115 MHz both halves, counts -20 / -9 / 0 / +9 / +20, 37.3 uW),
+    but signoff counted no value, because the bench had also printed a note
+    that it reran the +100 mV deck. Fix: that note goes to reruns.txt in the
+    run folder.
