@@ -141,7 +141,10 @@ def main():
                 # recorded in the run folder: signoff reads every printed line as a figure
                 with open(out / "reruns.txt", "a") as log:
                     log.write(f"{folder.name}: {error}; again with .options {options}\n")
-                text = (out / name / f"{name}.sp").read_text().replace(OPTIONS, f".options {options}")
+                text = (out / name / f"{name}.sp").read_text()
+                if OPTIONS not in text:
+                    raise spicerun.SimError(f"{name}.sp has no line '{OPTIONS}' to rerun with other tolerances")
+                text = text.replace(OPTIONS, f".options {options}")
                 waiting[name] = spicerun.start(out, f"{name}_{len(RETRY) - len(retries[name])}", text)
                 continue
             results[name] = analyse(folder, DECKS[name], c["vdd"], c["vddd"])
