@@ -37,6 +37,26 @@ def corner():
             "vddd": float(env("SIGNOFF_VDDD")), "temp": float(env("SIGNOFF_TEMP"))}
 
 
+def header(folder, **params):
+    """A copy of signoff's header with some .param values replaced."""
+    text = Path(env("SIGNOFF_HEADER")).read_text()
+    for key, value in params.items():
+        text, n = re.subn(rf"^\.param {key}=.*$", f".param {key}={value}", text, flags=re.M)
+        if n != 1:
+            raise SimError(f"the header has no single .param {key} line")
+    path = Path(folder) / "header_bench.spice"
+    path.write_text(text)
+    return str(path)
+
+
+def replace_options(text, options):
+    """The deck with its one .options line replaced."""
+    text, n = re.subn(r"^\.options .*$", f".options {options}", text, flags=re.M)
+    if n != 1:
+        raise SimError("the deck has no single .options line to replace")
+    return text
+
+
 def spiceinit(folder):
     pdk = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
     lines = ["set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set numdgt=10"]

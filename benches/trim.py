@@ -27,22 +27,37 @@ VCM = 0.30
 SETTLE, WINDOW = 0.1e-6, 0.3e-6   # VTUNE settles in some 10 ns (10 tau = 0.1 us); 0.3 us holds 4 to 12 periods
 
 RING = """
+.include $ROOT/benches/drivers.sp
 VDD vdd 0 {vdd}
 VHI hi 0 {vhi}
-VCAL cal 0 0
-VCM vcm 0 %(vcm)g
+VCMS vcms 0 %(vcm)g
+RCM vcms vcm 1k
+RINP vinps vinp 1k
+RINN vinns vinn 1k
+VCA cals 0 0
+VT0 t0s 0 {b0*vhi}
+VT1 t1s 0 {b1*vhi}
+VT2 t2s 0 {b2*vhi}
+VT3 t3s 0 {b3*vhi}
+XDCA cals cal hi 0 drv12
+XDT0 t0s t0 hi 0 drv12
+XDT1 t1s t1 hi 0 drv12
+XDT2 t2s t2 hi 0 drv12
+XDT3 t3s t3 hi 0 drv12
 XIS vinp vinn vcm cal xp xn hi 0 in_short
-VT0 t0 0 {b0*vhi}
-VT1 t1 0 {b1*vhi}
-VT2 t2 0 {b2*vhi}
-VT3 t3 0 {b3*vhi}
+CWX xp 0 5f
+CWR vcm 0 20f
 .ic v(xv.xr.a0)={vdd} v(xv.xr.b0)=0
 .options method=gear reltol=1e-4
 """ % {"vcm": VCM}
-# the vco instance of each ring: P and N behind in_short, the replica on VCM
-VCO = {"p": "XV xp t0 t1 t2 t3 0 vdd 0 ph ph90 vco",
-       "n": "XV xn t0 t1 t2 t3 0 vdd 0 ph ph90 vco",
-       "r": "XV vcm 0 0 0 hi hi vdd 0 ph ph90 vco"}
+# the vco instance of each ring (P and N behind in_short, the replica on
+# VCM) and its tap load: the input inverters of the mixers that it drives
+MIXER_INPUT = "XL{k}N l{k} ph 0 0 sg13_lv_nmos w=0.15u l=0.13u\nXL{k}P l{k} ph vdd vdd sg13_lv_pmos w=0.30u l=0.13u\n"
+VCO = {"p": "XV xp t0 t1 t2 t3 0 vdd 0 ph ph90 vco\nCWP ph 0 5f\n" + "".join(MIXER_INPUT.format(k=k) for k in range(2)),
+       "n": "XV xn t0 t1 t2 t3 0 vdd 0 ph ph90 vco\nCWP ph 0 5f\n" + "".join(MIXER_INPUT.format(k=k) for k in range(2)),
+       "r": "XV vcm 0 0 0 hi hi vdd 0 ph ph90 vco\nCWP ph 0 15f\nCWQ ph90 0 15f\n"
+            + "".join(MIXER_INPUT.format(k=k) for k in range(4))
+            + "".join(MIXER_INPUT.format(k=k + 4).replace(" ph ", " ph90 ") for k in range(4))}
 SEED_OFFSET = {"p": 1, "n": 2, "r": 3}
 
 
@@ -83,7 +98,9 @@ def freq(t, v, level, t_from, t_to):
     tc = tc[(tc >= t_from) & (tc <= t_to)]
     if len(tc) < 4:
         raise spicerun.SimError(f"only {len(tc)} crossings between {t_from:.3g} and {t_to:.3g} s: no oscillation")
-    return (len(tc) - 1) / (tc[-1] - tc[0])
+    # the period is the slope of a line through every crossing, so that the
+    # interpolation error of the two end crossings does not set it
+    return 1.0 / np.polyfit(np.arange(len(tc)), tc, 1)[0]
 
 
 class Rings:
@@ -106,10 +123,10 @@ class Rings:
         pwl_p, pwl_n = [], []
         for k, (vp, vn) in enumerate(points):
             t0 = k * seg
-            pwl_p += [f"{t0 + (1e-9 if k else 0):.6e} {vp}", f"{t0 + seg:.6e} {vp}"]
-            pwl_n += [f"{t0 + (1e-9 if k else 0):.6e} {vn}", f"{t0 + seg:.6e} {vn}"]
+            pwl_p += [f"{t0 + (10e-9 if k else 0):.6e} {vp}", f"{t0 + seg:.6e} {vp}"]
+            pwl_n += [f"{t0 + (10e-9 if k else 0):.6e} {vn}", f"{t0 + seg:.6e} {vn}"]
         body = (f".param {bits(code)} vhi={self.vhi}\n" + RING + VCO[ring] + "\n"
-                + f"VINP vinp 0 pwl({' '.join(pwl_p)})\nVINN vinn 0 pwl({' '.join(pwl_n)})\n"
+                + f"VINP vinps 0 pwl({' '.join(pwl_p)})\nVINN vinns 0 pwl({' '.join(pwl_n)})\n"
                 + ".control\nsave ph\n"
                 + f"tran 1n {len(points) * seg:.6e} 0 0.2n\n"
                 + "wrdata ring.txt ph\n.endc\n")
