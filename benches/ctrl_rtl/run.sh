@@ -1,8 +1,6 @@
 #!/bin/sh
-# Controller bench: compiles rtl/cal_ctrl.sv with benches/ctrl_rtl/tb.sv
-# (Icarus, -g2012) and runs it. Run from the repository root.
-# Exits non-zero when compiling or running fails or when the tb did not print
-# its failures line; exits 0 when the tb ran to its end, whatever the count.
+# Run from the repository root. Exits 0 when the bench ran to its end and
+# printed both figures, whatever they are.
 set -u
 run_dir=${SIGNOFF_DIR:-}
 if [ -z "$run_dir" ]; then
@@ -23,8 +21,10 @@ if [ $status -ne 0 ]; then
     echo "ctrl_rtl: vvp exited with $status" >&2
     exit 1
 fi
-if ! grep -q '^failures = [0-9][0-9]*$' "$run_dir/ctrl_tb.log"; then
-    echo "ctrl_rtl: no failures line" >&2
-    exit 1
-fi
+for figure in failures reset_unknowns; do
+    if ! grep -q "^$figure = [0-9][0-9]*\$" "$run_dir/ctrl_tb.log"; then
+        echo "ctrl_rtl: no $figure line" >&2
+        exit 1
+    fi
+done
 exit 0
