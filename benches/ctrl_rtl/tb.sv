@@ -395,7 +395,9 @@ module tb;
     int  k;
 
     threshold = $rtoi(COUNTS_PER_MHZ * (CENTRE_MHZ + dut.STEP_MHZ / 2.0));
-    $display("step = %5.3f MHz, threshold = %0d (controller %0d)", dut.STEP_MHZ, threshold, dut.THRESHOLD);
+    if (dut.THRESHOLD != threshold) failures++;
+    $display("check threshold: controller %0d, from the step %0d : %s",
+             dut.THRESHOLD, threshold, (dut.THRESHOLD == threshold) ? "pass" : "FAIL");
 
     // reset test, first from power-up with fd unknown
     reset_run("fd_x",               MODE_X, MODE_X,   0);
@@ -518,6 +520,8 @@ module tb;
     start_n = 7;
     run_case("late_n_window0_unseen", MODE_LAW, a, s, 0.1, 0.31, 0.14, 1'b0, 1'b0, 0);
 
+    $display("trim_step_mhz = %0.3f", dut.STEP_MHZ);
+    $display("threshold = %0d", threshold);
     $display("beat_err_max_mhz = %0.3f", beat_err_max);
     $display("failures = %0d", failures);
     $display("cases = %0d", cases);
