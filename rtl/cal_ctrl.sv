@@ -28,7 +28,7 @@ module cal_ctrl (
   localparam logic [6:0] SUM_LOW   = 7'd8;
   localparam logic [6:0] SUM_HIGH  = 7'd48;
   localparam logic [5:0] HALF_LOW  = 6'd2;  // 0.31 MHz of one half; a working half shows 2 or more in every trial
-  localparam logic [5:0] SPREAD    = 6'd5;  // 0.78 MHz between the halves; a 0.2 MHz pair offset reads 3 at most
+  localparam logic [5:0] SPREAD    = 6'd5;  // 0.78 MHz between the halves; a 0.2 MHz pair offset with rounding reads 5 at most
 
   logic [4:0] cyc;
   logic [1:0] bit_i;
