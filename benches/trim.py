@@ -20,7 +20,22 @@ import numpy as np
 
 import spicerun
 
-THRESHOLD = 27          # rtl/cal_ctrl.sv: a count above it clears the bit
+
+def controller_threshold():
+    """THRESHOLD of rtl/cal_ctrl.sv, from its measured trim step: a count
+    above it clears the trial bit."""
+    text = (spicerun.ROOT / "rtl/cal_ctrl.sv").read_text()
+    value = {}
+    for name in ("STEP_MHZ", "CENTRE_MHZ", "COUNTS_PER_MHZ"):
+        found = re.search(rf"localparam real {name}\s*=\s*([0-9.]+)\s*;", text)
+        if not found:
+            raise spicerun.SimError(f"rtl/cal_ctrl.sv has no localparam real {name}")
+        value[name] = float(found.group(1))
+    return int(value["COUNTS_PER_MHZ"] * (value["CENTRE_MHZ"] + value["STEP_MHZ"] / 2))
+
+
+THRESHOLD = controller_threshold()
+
 COUNTS_PER_MHZ = 6.4    # per half, 16 cycles at 10 MHz
 BRANCH = 2              # counts either side of the threshold: both ways
 VCM = 0.30

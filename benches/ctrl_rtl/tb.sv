@@ -192,6 +192,8 @@ module tb;
 
   // the cases
   int failures = 0;
+  int misses = 0;
+  bit listed_miss = 1'b0;
   int cases = 0;
   int cal_cycles_max = 0;
   real beat_err_max = 0.0;
@@ -294,11 +296,12 @@ module tb;
     else verdict = " not_judged";
     cases++;
     if (cycles > cal_cycles_max) cal_cycles_max = cycles;
-    if (why != "") failures++;
+    if (why != "" && listed_miss) misses++;
+    else if (why != "") failures++;
 
     $display("case %-24s mode=%0d a=%6.3f s=%5.3f off=%6.3f trim=%b ref=%b last_count=%0d err=%0d (expected %0d) done_cycle=%0d beat_p=%6.3f beat_n=%6.3f beat=%6.3f MHz err=%+6.3f%s rules:%s : %s%s",
              name, mode, a, s, off, trim, ref_code, ref_count, err, expect_err, cycles, bp, bn, beat, berr,
-             verdict, rules, (why == "") ? "pass" : "FAIL", why);
+             verdict, rules, (why == "") ? "pass" : (listed_miss ? "MISS (listed)" : "FAIL"), why);
     plain_source();
   endtask
 
@@ -515,15 +518,19 @@ module tb;
 
     // A ring that starts a few edges into the first window loses fewer counts
     // than the rounding allows between the halves: ERR stays low, and this
-    // code ends 0.55 MHz high. Recorded, not judged.
+    // code ends 0.55 MHz high. A listed miss: it fails and is printed as such,
+    // but does not count in failures.
     corner_law(1, 1, 3.6, a, s);
     start_n = 7;
-    run_case("late_n_window0_unseen", MODE_LAW, a, s, 0.1, 0.31, 0.14, 1'b0, 1'b0, 0);
+    listed_miss = 1'b1;
+    run_case("late_n_window0_unseen", MODE_LAW, a, s, 0.1, 0.31, 0.14, 1'b0, 1'b1, 0);
+    listed_miss = 1'b0;
 
     $display("trim_step_mhz = %0.3f", dut.STEP_MHZ);
     $display("threshold = %0d", threshold);
     $display("beat_err_max_mhz = %0.3f", beat_err_max);
     $display("failures = %0d", failures);
+    $display("listed_misses = %0d", misses);
     $display("cases = %0d", cases);
     $display("cal_cycles_max = %0d", cal_cycles_max);
     $display("reset_unknowns = %0d", reset_unknowns);
