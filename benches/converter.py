@@ -11,13 +11,13 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
 T_CLK, T_EDGE0, T_RELEASE = 100e-9, 50e-9, 230e-9
-SETTLE, COUNTED = 3, 32
+SETTLE, COUNTED, WINDOW = 3, 32, 10
 STEPS_MV = (-200, -100, 0, 100, 200)
 CAL_NAMES = ("clk", "done", "err", "cal", "trim0", "trim1", "trim2", "trim3",
              "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
 STEP_NAMES = ("clk", "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
-RETRY = ("method=gear reltol=1e-3 rshunt=1e12 xtrtol=2 trtol=2",
-         "method=gear reltol=1e-4 rshunt=1e12 xtrtol=1 trtol=1")
+RETRY = ("method=gear reltol=1e-3 rshunt=1e9 xtrtol=2 trtol=2",
+         "method=gear reltol=1e-4 rshunt=1e9 xtrtol=1 trtol=1")
 HERE = Path(__file__).resolve().parent
 
 
@@ -75,10 +75,10 @@ def analyse_cal(folder, corner):
     res["code"] = sum(int(at(f"trim{b}", end)) << b for b in range(4))
     res["err"] = int(at("err", end))
     res["released"] = int(not at("cal", end))
-    first = int(np.ceil((t_done - T_EDGE0) / T_CLK)) + SETTLE
-    res["count"], res["total"] = count(t, w, first, high, folder.name)
-    lo = T_EDGE0 + first * T_CLK
-    res["beat_p"], res["beat_n"] = beats(t, w, corner["vdd"] / 2, lo, lo + COUNTED * T_CLK)
+    lo = T_EDGE0 + (int(np.ceil((t_done - T_EDGE0) / T_CLK)) + SETTLE) * T_CLK
+    if lo + WINDOW * T_CLK > t[-1]:
+        raise spicerun.SimError(f"{folder.name} ended before its {WINDOW} cycles with the code held")
+    res["beat_p"], res["beat_n"] = beats(t, w, corner["vdd"] / 2, lo, lo + WINDOW * T_CLK)
     power = dict(line.split() for line in (folder / "power.txt").read_text().splitlines() if line.strip())
     if set(power) != {"p_vdd_w", "p_inp_w", "p_inn_w", "p_vcm_w"}:
         raise spicerun.SimError(f"{folder.name}: power.txt holds {sorted(power)}")
@@ -95,6 +95,10 @@ def analyse_step(folder, corner):
     lo = T_EDGE0 + SETTLE * T_CLK
     res["beat_p"], res["beat_n"] = beats(t, w, corner["vdd"] / 2, lo, lo + COUNTED * T_CLK)
     return res
+
+
+def step_name(mv):
+    return f"step_{'m' if mv < 0 else 'p'}{abs(mv)}"
 
 
 def body(name, params):
@@ -148,28 +152,22 @@ def main():
     cal = run_all(out, {"cal": cal_text}, analyse_cal, corner)["cal"]
 
     bits = {f"b{b}": (cal["code"] >> b) & 1 for b in range(4)}
-    decks = {}
-    for mv in STEPS_MV:
-        if mv == 0:
-            continue
-        name = f"step_{'m' if mv < 0 else 'p'}{abs(mv)}"
-        decks[name] = spicerun.deck(f"converter step {mv} mV, code {cal['code']}",
-                                    body("converter_step.sp", {"sdc": mv / 1000, **bits}),
-                                    parents=parents, header=header)
+    decks = {step_name(mv): spicerun.deck(f"converter step {mv} mV, code {cal['code']}",
+                                          body("converter_step.sp", {"sdc": mv / 1000, **bits}),
+                                          parents=parents, header=header) for mv in STEPS_MV}
     steps = run_all(out, decks, analyse_step, corner)
+    counts = [steps[step_name(mv)]["count"] for mv in STEPS_MV]
+    zero = steps[step_name(0)]
 
-    counts = []
-    for mv in STEPS_MV:
-        counts.append(cal["count"] if mv == 0 else steps[f"step_{'m' if mv < 0 else 'p'}{abs(mv)}"]["count"])
     print(f"cal_cycles = {cal['cal_cycles']}")
     print(f"cal_code = {cal['code']}")
     print(f"cal_err = {cal['err']}")
     print(f"cal_released = {cal['released']}")
     print(f"beat0_p_mhz = {cal['beat_p']:.4f}")
     print(f"beat0_n_mhz = {cal['beat_n']:.4f}")
-    print(f"count0_total = {cal['total']}")
+    print(f"count0_total = {zero['total']}")
     for mv, n in zip(STEPS_MV, counts):
-        print(f"count_{'m' if mv < 0 else 'p'}{abs(mv)} = {n}")
+        print(f"count_{step_name(mv)[5:]} = {n}")
     print(f"count_step_min = {int(np.diff(counts).min())}")
     print(f"power_vdd_uw = {cal['p_vdd_uw']:.3f}")
     print(f"power_uw = {cal['power_uw']:.3f}")

@@ -37,22 +37,24 @@ XDCA cals   cal   vddd 0 drv12
 .ic v(xcore.xvn.xr.a0)={vdd} v(xcore.xvn.xr.b0)=0
 .ic v(xcore.xvr.xr.a0)={vdd} v(xcore.xvr.xr.b0)=0
 
-* XSPICE cuts trtol to 1: xtrtol 4 halves the time points, and 7 stops on Newton failures
-.options method=gear reltol=1e-3 rshunt=1e12 xtrtol=4
+* XSPICE cuts trtol to 1, which triples the time points. rshunt 1 nS on
+* every node (some 0.3 uA in all) carried the decks past Newton failures
+* that stopped them at 1 pS.
+.options method=gear reltol=1e-3 rshunt=1e9 xtrtol=4
 
 .control
 shell iverilog -g2012 -o cal_ctrl_cosim.vvp -s cal_ctrl_cosim $ROOT/benches/cal_ctrl_cosim.sv $ROOT/rtl/cal_ctrl.sv
-save clk done err cal trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn i(vdd) i(vinps) i(vinns) i(vcms) vdd vinps vinns vcms
-let tstop = 11.8u
+save clk done err cal trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn i(vdd) i(vinp) i(vinn) i(vcms) vdd vinps vinns vcms
+let tstop = 9.6u
 tran 1n $&tstop
 rusage all
 
 * power over the held code, 1.2 V logic excluded
 let pw_vdd = -v(vdd)*i(vdd)
-let pw_inp = -v(vinps)*i(vinps)
-let pw_inn = -v(vinns)*i(vinns)
+let pw_inp = -v(vinps)*i(vinp)
+let pw_inn = -v(vinns)*i(vinn)
 let pw_vcm = -v(vcms)*i(vcms)
-let tpow = tstop - 3.2u
+let tpow = tstop - 1u
 meas tran p_vdd avg pw_vdd from=$&tpow to=$&tstop
 meas tran p_inp avg pw_inp from=$&tpow to=$&tstop
 meas tran p_inn avg pw_inn from=$&tpow to=$&tstop
