@@ -1,241 +1,263 @@
-vco_start: start-up of one vco from A(i) = B(i) and from a slow VDD ramp (DR3)
-* The twisted 16-inverter ring is even for the common mode, so a state with
-* A(i) = B(i) could hold; the feedforward resistors and the weak cross latch
-* in ring_vco must make every such state leave and the ring oscillate.
-* One vco (VIN 0.30 V, code 1000 = TRIM3 on the corner's 1.2 V rail, REF
-* low, 10 fF on each tap: two mixer clock inputs) on its own VDD source, run
-* three times (reset between runs, the state set by parameters):
-*   run 1  latched common-mode state: .ic holds A(i) = B(i) = VDD for even i;
-*          the odd nodes are left to the operating point, where each
-*          inverter with a high input pulls A(i) = B(i) low (by symmetry).
-*          VDD at {vdd} from t = 0; transient 2 us.
-*   run 2  the plain operating point: .ic holds the even nodes at the value
-*          that an .op without .ic gives (an op ignores .ic), so the ring
-*          starts from the DC solution that an .op start leaves, A(i) = B(i)
-*          (the ring is symmetric in A and B): every stage near its
-*          switching point where that is the only solution, or a latched
-*          common-mode state where one exists. VDD at {vdd}; transient 2 us.
-*   run 3  VDD ramp 0 -> {vdd} over tramp from t = 0, all nodes from 0 V
-*          (.ic at 0 V); saved from tramp - 2 us to tramp + 3 us.
-* .ic without uic: the operating point is solved with the listed nodes held,
-* so VTUNE, the tune network and the tap restorers start consistent with the
-* stuck ring, as if it had sat there; uic would start every unlisted node at
-* 0 V, a state no circuit has, and the tune network's own settling would
-* disturb the start. At t = 0 the held nodes are released.
-* Nothing breaks the A/B symmetry on purpose: runs 1 and 2 leave A(i) = B(i)
-* only through numerical residue (some 1e-12 V), far smaller than the
-* thermal noise of a real ring (some 0.3 mV rms on a 20 fF node), so a start
-* time here is an upper bound of the real one.
-* VIN stays at 0.30 V and TRIM3 on the 1.2 V rail during the ramp: VIN lifts
-* VTUNE and so starves the ring while VDD is low (the harder case).
-* Oscillating: PH0 (0..VDD tap) makes full-swing edges, a rising edge when it
-* passes 0.8 VDD after being below 0.2 VDD and a falling edge the reverse
-* (VDD the instantaneous supply), and from there on to the end of the run no
-* two edges lie more than tgap = 200 ns apart (over 5 half periods at
-* ss_cold, 15.8 MHz) and the last edge lies within tgap of the end.
-* The start time is the third edge of that final run of edges.
-* Figures:
-*   start_ic_us    the later start of runs 1 and 2, from t = 0; if a ring
-*                  never oscillates the run length (2) is printed
-*   start_ramp_us  run 3: start time minus tramp, 0 when the ring already
-*                  oscillates at the end of the ramp; if it never does, the
-*                  saved time after the ramp (3) is printed
-*   f_start_mhz    run 1: frequency over its last 1 us (rising edges); 0
-*                  if it has fewer than two rising edges there
-* The sign-off tool supplies models, .temp, vdd and vddd; by hand, prepend
-* the corner's .lib lines, .temp and .param vdd=.. vddd=.. after the title.
+vco_start: start-up of one vco from common-mode states and along a slow VDD rise
 .include analog/tune_net.sp
 .include analog/ring_vco.sp
 .include analog/vco.sp
 
-* tramp: VDD ramp time. ve: .ic of the even ring nodes. v0: VDD at t = 0.
-* DR3 asks for a 1 ms ramp; it costs hours of CPU a corner (the ring
-* oscillates from VDD near 0.36 V on, and every cycle is simulated), so the
-* sign-off deck ramps over 50 us, still quasi-static for this ring (stage
-* delays of ns, tune network settling some 20 ns, start-up growth under
-* 0.5 us). Set tramp=1m to run DR3's ramp as written.
-.param tramp=50u tgap=200n ve={vdd} v0={vdd}
+* supply and held ring nodes of the current run
+.param vs={vdd}
+.param qa0=0 qa1=0 qa2=0 qa3=0 qa4=0 qa5=0 qa6=0 qa7=0
+.param qb0=0 qb1=0 qb2=0 qb3=0 qb4=0 qb5=0 qb6=0 qb7=0
 .csparam vdd={vdd}
-.csparam tramp={tramp}
-.csparam tgap={tgap}
 
-VDD1 vdd1 0 pwl(0 {v0} {tramp} {vdd})
+VDD1 vdd1 0 {vs}
 VIN  vin  0 0.30
 VTR3 tr3  0 {vddd}
 
-*    VIN TRIM0..3   REF VDD  VSS PH0 PH90
+*  VIN TRIM0..3 REF VDD VSS PH0 PH90
 X1 vin 0 0 0 tr3 0 vdd1 0 ph0 ph90 vco
 C0 ph0  0 10f
 C9 ph90 0 10f
 
-* even ring nodes, both sides alike (A(i) = B(i))
-.ic v(x1.xr.a0)={ve} v(x1.xr.b0)={ve} v(x1.xr.a2)={ve} v(x1.xr.b2)={ve}
-+ v(x1.xr.a4)={ve} v(x1.xr.b4)={ve} v(x1.xr.a6)={ve} v(x1.xr.b6)={ve}
+* Every ring node is held through the operating point and released at t = 0.
+* Without mismatch nothing else breaks the A/B symmetry: a ring leaves A(i) = B(i)
+* only through numerical residue, so each start time is an upper bound.
+.ic v(x1.xr.a0)={qa0} v(x1.xr.a1)={qa1} v(x1.xr.a2)={qa2} v(x1.xr.a3)={qa3}
++ v(x1.xr.a4)={qa4} v(x1.xr.a5)={qa5} v(x1.xr.a6)={qa6} v(x1.xr.a7)={qa7}
++ v(x1.xr.b0)={qb0} v(x1.xr.b1)={qb1} v(x1.xr.b2)={qb2} v(x1.xr.b3)={qb3}
++ v(x1.xr.b4)={qb4} v(x1.xr.b5)={qb5} v(x1.xr.b6)={qb6} v(x1.xr.b7)={qb7}
 
 .options method=gear reltol=1e-4
 
 .control
 set num_threads=1
 set noinit
-* bad12, bad3: set when a run of 1 and 2, or run 3, did not reach its end;
-* its figures are then not printed (an 'if' on a missing vector is false)
-set bad12 = 0
-set bad3 = 0
-* the symmetric DC solution (op ignores .ic)
-set pl = $curplot
+set nodes = ( a0 a1 a2 a3 a4 a5 a6 a7 b0 b1 b2 b3 b4 b5 b6 b7 )
+set failed = 0
+set vdd = "$&vdd"
+
+* plain operating point (all held values 0 V: no guess)
+set plot0 = $curplot
 op
-strcmp chg $curplot $pl
-if $chg eq 0
-  set bad12 = 1
-  echo "vco_start: op failed"
+strcmp changed $curplot $plot0
+if $changed eq 0
+  echo "vco_start: operating point failed"
+  quit 1
 end
-let vm = v(x1.xr.a0)
-set vm = "$&vm"
-let d = v(x1.xr.a0) - v(x1.xr.b0)
-echo "op ring node A0 $&v(x1.xr.a0) V, A0 - B0 $&d V"
-* results across runs (each run makes a new plot) are kept in variables
-set tsmax = 0
-set fst = 0
-set tsr = 0
-foreach r 1 2 3
-  if $r eq 2
-    alterparam ve = $vm
-    reset
+set opplot = $curplot
+echo "operating point: A0 $&v(x1.xr.a0) V, A1 $&v(x1.xr.a1) V, B0 $&v(x1.xr.b0) V, VTUNE $&v(x1.vtune) V"
+
+* quasi-static supply rise, 10 mV steps: the branch that a slow rise follows
+* from 0 V, and the latched branch followed down from VDD, where it exists
+set plot0 = $curplot
+dc vdd1 0 $vdd 0.01
+strcmp changed $curplot $plot0
+if $changed eq 0
+  echo "vco_start: supply sweep up failed"
+  quit 1
+end
+set upplot = $curplot
+
+foreach n a0 a2 a4 a6 b0 b2 b4 b6
+  alterparam q$n = $vdd
+end
+reset
+set plot0 = $curplot
+dc vdd1 $vdd 0 -0.01
+strcmp changed $curplot $plot0
+if $changed eq 0
+  echo "vco_start: supply sweep down failed"
+  quit 1
+end
+set downplot = $curplot
+let split = abs(v(x1.xr.a0) - v(x1.xr.a1))
+let latched = split gt 0.05
+let lowest = $vdd + 0.01
+let k = 0
+while k lt length(split)
+  if latched[k]
+    let lowest = v(vdd1)[k]
   end
-  if $r eq 3
-    alterparam ve = 0
-    alterparam v0 = 0
-    reset
+  let k = k + 1
+end
+let splitend = split[0]
+if lowest gt $vdd
+  echo "latched branch: none (A0 - A1 $&splitend V at VDD)"
+else
+  echo "latched branch: A0 - A1 $&splitend V at VDD, down to $&lowest V"
+end
+
+* runs: ic, the latched common-mode state (even nodes at VDD, odd at 0 V);
+* op, the plain operating point; then points of both sweeps from 0.6 V up to
+* VDD, each at its own supply (the latched branch only where it exists).
+* start_ramp_us takes the points inside the supply range, from 0.70 V up;
+* those below it are printed only.
+set kinds = ( ic op )
+set supplies = ( $vdd $vdd )
+setplot $downplot
+foreach p 0.6 0.65 0.7 0.75 0.8
+  let fits = $p lt ($vdd + 0.001)
+  if fits
+    set kinds = ( $kinds up )
+    set supplies = ( $supplies $p )
+    let k = floor(($vdd - $p)/0.01 + 0.5)
+    if latched[k]
+      set kinds = ( $kinds down )
+      set supplies = ( $supplies $p )
+    end
   end
-  save v(ph0) v(vdd1) v(x1.xr.a0) v(x1.xr.b0) v(x1.xr.a1) v(x1.xr.b1)
-  set pl = $curplot
-  if $r lt 3
-    set tstop = 2e-6
-    tran 0.1n 2u 0 0.2n
-  else
-    * tmax 10 ns: while VDD ramps the ring's own edges set the step (gear,
-    * reltol 1e-4); only the end of the ramp is saved
-    let t2a = tramp - 2u
-    let t2b = tramp + 3u
-    set t2a = "$&t2a"
-    set t2b = "$&t2b"
-    set tstop = $t2b
-    tran 0.1n $t2b $t2a 10n
+end
+
+set startic = 0
+set startramp = 0
+set fstart = 0
+set index = 0
+foreach kind $kinds
+  let next = $index + 1
+  set index = "$&next"
+  set supply = $supplies[$index]
+  alterparam vs = $supply
+  strcmp isic $kind ic
+  strcmp isop $kind op
+  strcmp isup $kind up
+  if $isic eq 0
+    foreach n $nodes
+      alterparam q$n = 0
+    end
+    foreach n a0 a2 a4 a6 b0 b2 b4 b6
+      alterparam q$n = $vdd
+    end
   end
-  strcmp chg $curplot $pl
+  if $isop eq 0
+    setplot $opplot
+    foreach n $nodes
+      let held = v(x1.xr.$n)
+      set held = "$&held"
+      alterparam q$n = $held
+    end
+  end
+  if ($isic ne 0) and ($isop ne 0)
+    if $isup eq 0
+      setplot $upplot
+      let k = floor($supply/0.01 + 0.5)
+    else
+      setplot $downplot
+      let k = floor(($vdd - $supply)/0.01 + 0.5)
+    end
+    foreach n $nodes
+      let held = v(x1.xr.$n)[k]
+      set held = "$&held"
+      alterparam q$n = $held
+    end
+  end
+  reset
+
+  save v(ph0) v(vdd1) v(x1.xr.a0) v(x1.xr.a1) v(x1.xr.b0)
+  set plot0 = $curplot
+  tran 0.5n 2u 0 0.2n
+  strcmp changed $curplot $plot0
   set ok = 0
-  if ($chg ne 0) and (time[length(time)-1] ge ($tstop - 1n))
-    set ok = 1
+  if $changed ne 0
+    if time[length(time)-1] ge 1.999u
+      set ok = 1
+    end
   end
   if $ok eq 0
-    echo "vco_start: run $r stopped early"
-    if $r lt 3
-      set bad12 = 1
-    else
-      set bad3 = 1
-    end
+    echo "vco_start: run $kind at $supply V stopped early"
+    set failed = 1
   end
   let a0 = v(x1.xr.a0)[0]
-  let b0 = v(x1.xr.b0)[0]
   let a1 = v(x1.xr.a1)[0]
-  let b1 = v(x1.xr.b1)[0]
-  echo "run $r first point: A0 $&a0 B0 $&b0 A1 $&a1 B1 $&b1"
+  let b0 = v(x1.xr.b0)[0]
+  echo "run $kind at $supply V from A0 $&a0 V, A1 $&a1 V, B0 $&b0 V"
+
+  * edges of PH0 with hysteresis at 20 % and 80 % of the supply; the ring is
+  * running once no two edges lie more than 200 ns apart to the end of the
+  * run, and its start is the third edge of that last train
   linearize v(ph0) v(vdd1)
-  let tt = time
-  let dt = tt[1] - tt[0]
-  let np = length(tt)
-  let tend = tt[np-1]
+  let t = time
+  let dt = t[1] - t[0]
+  let np = length(t)
+  let tend = t[np-1]
   let p = v(ph0)
   let s = v(vdd1)
-  * st: -1 unknown, 0 low, 1 high; nrun: edges in the current run of edges
-  let st = -1
-  let nrun = 0
+  let state = -1
+  let ntrain = 0
   let tlast = -1
-  let t3 = -1
-  let nf = 0
-  let tf1 = 0
-  let tfn = 0
+  let tthird = -1
+  let nrise = 0
+  let rise1 = 0
+  let risen = 0
   let i = 1
   while i lt np
-    let ev = 0
+    let edge = 0
     let vlo = 0.2*s[i]
     let vhi = 0.8*s[i]
-    if (p[i] gt vhi) and (st eq 0)
-      let ev = 1
-      let tx = tt[i-1] + dt*(vhi - p[i-1])/(p[i] - p[i-1])
-      let st = 1
-      if tx gt (tend - 1u)
-        if nf eq 0
-          let tf1 = tx
+    if p[i] gt vhi
+      if state eq 0
+        let edge = 1
+        let tx = t[i-1] + dt*(vhi - p[i-1])/(p[i] - p[i-1])
+        if tx gt (tend - 1u)
+          if nrise eq 0
+            let rise1 = tx
+          end
+          let risen = tx
+          let nrise = nrise + 1
         end
-        let tfn = tx
-        let nf = nf + 1
       end
+      let state = 1
     end
-    if (p[i] gt vhi) and (st lt 0)
-      let st = 1
-    end
-    if (p[i] lt vlo) and (st eq 1)
-      let ev = 1
-      let tx = tt[i-1] + dt*(vlo - p[i-1])/(p[i] - p[i-1])
-      let st = 0
-    end
-    if (p[i] lt vlo) and (st lt 0)
-      let st = 0
-    end
-    if ev
-      if (tlast lt 0) or ((tx - tlast) gt tgap)
-        let nrun = 0
+    if p[i] lt vlo
+      if state eq 1
+        let edge = 1
+        let tx = t[i-1] + dt*(vlo - p[i-1])/(p[i] - p[i-1])
       end
-      let nrun = nrun + 1
-      if nrun eq 3
-        let t3 = tx
+      let state = 0
+    end
+    if edge
+      if (tlast lt 0) or ((tx - tlast) gt 200n)
+        let ntrain = 0
+      end
+      let ntrain = ntrain + 1
+      if ntrain eq 3
+        let tthird = tx
       end
       let tlast = tx
     end
     let i = i + 1
   end
-  let ok = (nrun ge 3) and (tlast ge 0) and ((tend - tlast) le tgap)
-  if $r lt 3
-    if ok
-      let ts = t3
-    else
-      let ts = tend
+  let running = (ntrain ge 3) and ((tend - tlast) le 200n)
+  if running
+    let start = tthird*1e6
+  else
+    let start = tend*1e6
+  end
+  echo "run $kind at $supply V: running $&running, start $&start us"
+
+  if $isic eq 0
+    if nrise ge 2
+      let frun = (nrise - 1)/(risen - rise1)/1e6
+      set fstart = "$&frun"
     end
-    let tsm = $tsmax
-    if ts gt tsm
-      set tsmax = "$&ts"
+  end
+  let worst = $startic
+  if ($isic eq 0) or ($isop eq 0)
+    if start gt worst
+      set startic = "$&start"
     end
   else
-    if ok
-      let ts = t3 - tramp
-      if ts lt 0
-        let ts = 0
-      end
-    else
-      let ts = tend - tramp
-    end
-    set tsr = "$&ts"
-  end
-  if $r eq 1
-    if nf ge 2
-      let f1 = (nf - 1)/(tfn - tf1)/1e6
-      set fst = "$&f1"
+    let worst = $startramp
+    let inside = $supply gt 0.699
+    if inside and (start gt worst)
+      set startramp = "$&start"
     end
   end
-  let tsus = ts*1e6
-  let t3us = t3*1e6
-  echo "run $r oscillating $&ok, third edge of the last run at $&t3us us, start $&tsus us"
-  if ($r eq 2) and ($bad12 eq 0)
-    let start_ic_us = $tsmax*1e6
-    let f_start_mhz = $fst
-    echo "start_ic_us = $&start_ic_us"
-    echo "f_start_mhz = $&f_start_mhz"
-  end
 end
-if $bad3 eq 0
-  let start_ramp_us = $tsr*1e6
-  echo "start_ramp_us = $&start_ramp_us"
+
+if $failed eq 0
+  echo "start_ic_us = $startic"
+  echo "start_ramp_us = $startramp"
+  echo "f_start_mhz = $fstart"
 end
+rusage totcputime
 .endc
 .end
