@@ -1,39 +1,41 @@
 .subckt ring_vco VDD VTUNE VSS PH0 PH90
 
 * ring inverters, A path then B path; stage 7 crosses over (the twist)
+* The PMOS has twice the NMOS gate area at the same W/L: its flicker noise
+* sets the ring's in-band frequency noise.
 XNA0 A1 A0 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPA0 A1 A0 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPA0 A1 A0 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNA1 A2 A1 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPA1 A2 A1 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPA1 A2 A1 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNA2 A3 A2 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPA2 A3 A2 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPA2 A3 A2 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNA3 A4 A3 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPA3 A4 A3 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPA3 A4 A3 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNA4 A5 A4 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPA4 A5 A4 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPA4 A5 A4 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNA5 A6 A5 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPA5 A6 A5 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPA5 A6 A5 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNA6 A7 A6 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPA6 A7 A6 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPA6 A7 A6 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNA7 B0 A7 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPA7 B0 A7 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPA7 B0 A7 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 
 XNB0 B1 B0 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPB0 B1 B0 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPB0 B1 B0 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNB1 B2 B1 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPB1 B2 B1 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPB1 B2 B1 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNB2 B3 B2 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPB2 B3 B2 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPB2 B3 B2 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNB3 B4 B3 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPB3 B4 B3 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPB3 B4 B3 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNB4 B5 B4 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPB4 B5 B4 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPB4 B5 B4 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNB5 B6 B5 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPB5 B6 B5 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPB5 B6 B5 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNB6 B7 B6 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPB6 B7 B6 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPB6 B7 B6 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 XNB7 A0 B7 VTUNE VSS sg13_lv_nmos w=8u l=0.32u
-XPB7 A0 B7 VDD   VDD sg13_lv_pmos w=8u l=0.32u
+XPB7 A0 B7 VDD   VDD sg13_lv_pmos w=11.4u l=0.45u
 
 * cross latch
 * 1.5u/0.32u, a fifth of a ring NMOS: with the feedforward below it leaves

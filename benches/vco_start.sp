@@ -258,6 +258,5 @@ if $failed eq 0
   echo "start_ramp_us = $startramp"
   echo "f_start_mhz = $fstart"
 end
-rusage totcputime
 .endc
 .end
