@@ -80,8 +80,8 @@ XFA7 A7 A0 VSS rhigh w=0.5u l=57u
 XFB7 B7 B0 VSS rhigh w=0.5u l=57u
 
 * tap restorers, 0 degrees from A0/B0 and 90 degrees from A4/B4
-* The ring swings VTUNE..VDD, so a plain inverter on VSS never turns off. Each
-* restorer's PMOS sees VGS of 0 or V* from its ring node and wins against a
+* The ring swings VTUNE..VDD, so a plain inverter on VSS never fully turns off.
+* Each restorer's PMOS sees VGS of 0 or V* from its ring node and wins against a
 * weak stacked pull-down, which is off once the pair has switched.
 XR0PA X0 A0 VDD VDD sg13_lv_pmos w=4u l=0.13u
 XR0SA X0 A0 S0A VSS sg13_lv_nmos w=0.15u l=1u
