@@ -1,19 +1,26 @@
-# gonbeat: the converter's benches, tests and logic.
-# make converter   the whole converter at the typical corner (transistors, ~1.3 h)
-# make test        the sign-off run of every row (the README's test command)
-# make ctrl        the controller's RTL bench alone
 SIGNOFF ?= signoff
-CONFIG  := signoff/gonbeat.toml
+PYTHON_EXE ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test converter ctrl clean
+.PHONY: all test converter converter-lowrail crossed ctrl clean
 
 all: test
 
+# every configuration in signoff/, whole; the verdict is each run's last line
 test:
-	$(SIGNOFF) run $(CONFIG)
+	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
+# the whole converter at the typical corner
 converter:
-	$(SIGNOFF) sim $(CONFIG) converter --corner tt
+	$(SIGNOFF) sim signoff/gonbeat.toml converter --corner tt
+
+# the converter at ss_cold with the 1.2 V rail at 1.08 V, outside CI
+converter-lowrail:
+	GONBEAT_VDDD=1.08 $(SIGNOFF) sim signoff/gonbeat.toml converter --corner ss_cold --out build/converter_lowrail
+
+# each block's shortest bench at the crossed corners, outside CI
+crossed:
+	$(SIGNOFF) sim benches/crossed/crossed.toml vco_start beat_mc --out build/crossed
 
 ctrl:
 	bash benches/ctrl_rtl/run.sh

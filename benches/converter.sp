@@ -37,16 +37,16 @@ XDCA cals   cal   vddd 0 drv12
 .ic v(xcore.xvn.xr.a0)={vdd} v(xcore.xvn.xr.b0)=0
 .ic v(xcore.xvr.xr.a0)={vdd} v(xcore.xvr.xr.b0)=0
 
-* XSPICE cuts trtol to 1, which triples the time points. rshunt 1 nS on
-* every node (some 0.3 uA in all) carried the decks past Newton failures
-* that stopped them at 1 pS.
+* XSPICE cuts trtol to 1, which triples the time points. Steps are capped
+* at 0.25 ns: longer ones cost 10 to 15 Newton iterations a point and ended
+* decks on Newton failures; capped, a point takes about 5.
 .options method=gear reltol=1e-3 rshunt=1e9 xtrtol=4
 
 .control
 shell iverilog -g2012 -o cal_ctrl_cosim.vvp -s cal_ctrl_cosim $ROOT/benches/cal_ctrl_cosim.sv $ROOT/rtl/cal_ctrl.sv
 save clk done err cal trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn i(vdd) i(vinp) i(vinn) i(vcms) vdd vinps vinns vcms
 let tstop = 9.6u
-tran 1n $&tstop
+tran 1n $&tstop 0 0.25n
 rusage all
 
 * power over the held code, 1.2 V logic excluded

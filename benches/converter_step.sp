@@ -32,11 +32,12 @@ XCORE vinp vinn vcm clk cal trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 vdd vddd 0 g
 .ic v(xcore.xvn.xr.a0)={vdd} v(xcore.xvn.xr.b0)=0
 .ic v(xcore.xvr.xr.a0)={vdd} v(xcore.xvr.xr.b0)=0
 
-.options method=gear reltol=1e-3 rshunt=1e9 trtol=4
+* steps capped at 0.25 ns, as in the calibration deck
+.options method=gear reltol=1e-3 rshunt=1e9
 
 .control
 save clk fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn
-tran 1n 3.56u
+tran 1n 3.56u 0 0.25n
 rusage all
 linearize clk fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn
 wrdata converter.txt clk fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn

@@ -1,30 +1,219 @@
-# gonbeat review table
+gonbeat design review
+=====================
 
-Each fault found in the plan's design reviews, the test or run that shows it
-closed, and its state today. "Row" names a row of signoff/gonbeat.toml (own
-rows) or of the locked specification; its figures are in the README's table
-of results, from the CI run named there. A row listed in signoff/pending is
-open.
+Each fault that the reviews of the plan and of the first cut found, with the
+case that showed it, its severity, the fix or the reason for none, and the
+test or run that covers it. Rows and benches are those of
+signoff/gonbeat.toml; a row on signoff/pending is open, with its reason
+there. Figures are in the README's table of results, from the CI run named
+there.
 
-## First review (DR1 to DR10)
+Review of the plan
+------------------
 
-| fault | shown by | state |
-|---|---|---|
-| DR1 trim can't follow f_REF | bleed leg in tune_net sets the centre (about 2.0 MHz at code 1000 at all corners, design notes "first run"); rows beat0_p, beat0_n at every corner | built; rows judged in CI |
-| DR2 K and count error leave the window | rows beat_low, beat_high (10 samples a corner), beat0_p, beat0_n | built; rows judged in CI |
-| DR3 ring stuck with A(i) = B(i) | feedforward resistors and latch in ring_vco; rows start_ic (from A(i) = B(i) and from the plain operating point), start_ramp (vco_start, a 50 us ramp); ERR in cal_ctrl: ctrl_rtl cases 'fd held at 0' and 'fd all ones'; row cal_err | open: the ring stays stuck at ff_hot (start_ic pending, design notes 16); the 1 ms ramp is on the pending list (run time) |
-| DR4 bench search isn't the controller's | benches/trim.py: rounded count, threshold 27 as rtl/cal_ctrl.sv, both branches within 2 counts, worst over reachable codes; row fdc_margin | built |
-| DR5 input switch outside the INL path | vco_inl runs through in_short with CAL low and its gates at the corner's 1.2 V rail; row inl; at ss_cold also at 1.08 V (row inl_lowrail) | built |
-| DR6 phase noise at tt only, without the tune network | ring_noise: .noise on one stage biased through tune_net, with the network's FM part, at every corner; stretch row ring_fom at ff_hot; row sndr waits for the model (issue 3) | bench built; sndr pending |
-| DR7 P-N offset budgeted low | ring devices 2.56 um2, tune rppd 2.2 um wide, separate instances; beat_mc prints pair_offset_mhz untrimmed; rows beat_low, beat_high | built |
-| DR8 converter bench too long | measured: about 2.6 h a corner as one deck; the bench runs two decks side by side (design notes, failure 5); README table of run times | built; run time recorded |
-| DR9 INL bench numerics | row repeat (repeat_ppm <= 2); maximum step 0.2 ns, not 5 ps (design notes) | built; 7.75 ppm at ff_hot: on the pending list |
-| DR10 FDC edge rule at the slow corner | f_REF 13.8 MHz at ss_cold (design notes); row fdc_margin; counts_rise at ss_cold | built |
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
 
-## Second review (cases of issue 4)
+   * - fault
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - f_REF spreads several times over corners, and an R1/R2 trim moves the
+       beat by a share of f_REF: too little range at ss_cold, steps too large
+       at ff_hot
+     - serious
+     - the replica's bleed leg sets the beat centre by Gb / (16 C) at every
+       corner; the mains' trim covers the rest
+     - rows beat0_p, beat0_n at every corner (converter)
+   * - DR2
+     - K rises at ff_hot and a count error of 2 lets beat0 end near 1.5 MHz
+     - serious
+     - centre 2.0 MHz, residual +/-0.3 MHz with the count error, swing
+       budgeted over corners
+     - rows beat_low, beat_high (10 samples a corner), beat0_p, beat0_n
+   * - DR3
+     - the twisted ring is even for the common mode and can hold
+       A(i) = B(i); a dead replica makes cal_ctrl raise DONE on a dead
+       converter
+     - serious
+     - feedforward resistors and cross latch sized so that the latched
+       state is unstable at every corner; ERR from each half's count
+     - rows start_ic, start_ramp (vco_start, every corner); ctrl_rtl cases
+       with fd held at 0; own row cal_err
+   * - DR4
+     - a bench search from exact frequencies is not the controller's
+       rounded count, and can land a step away
+     - moderate
+     - benches/trim.py forms the controller's count, takes the controller's
+       threshold from rtl/cal_ctrl.sv and follows both branches within 2
+       counts
+     - own row fdc_margin; beat_low, beat_high over reachable codes
+   * - DR5
+     - the input switch's Ron in series with R1 adds INL that a bench from
+       ideal sources never sees
+     - moderate
+     - vco_inl drives the ring through in_short, CAL low, gates at the
+       corner's rail
+     - row inl; own row inl_lowrail (ss_cold, 1.08 V rail)
+   * - DR6
+     - phase noise budgeted at tt and without the tune network
+     - serious
+     - ring_noise at every corner with the latch and the tune network
+     - own row snr_pn (ring_noise) at every corner; row sndr once the model
+       is built
+   * - DR7
+     - small ring devices put a half 0.25 MHz off, beat_low fails
+     - serious
+     - ring devices of at least 2.5 um2, rppd 2.2 um wide, separate
+       instances
+     - beat_mc's untrimmed pair_offset_mhz; rows beat_low, beat_high
+   * - DR8
+     - the converter bench far over CI's time
+     - serious
+     - see R1 and P3
+     - README table of bench run times
+   * - DR9
+     - the 0.1 % INL row is 20 to 50 ppm of f_VCO; period errors of the
+       transient are of that size
+     - moderate
+     - one ring, nine points in one run, 0.2 ns steps, the period fitted
+       through every crossing
+     - own row repeat (vco_inl) at every corner
+   * - DR10
+     - a single-edge mixer can put two edges in one clock when f_REF is low
+     - moderate
+     - the exact FDC edge rule with f_REF >= 13 MHz at ss_cold
+     - own row fdc_margin (beat_mc); counts_rise at ss_cold
 
-| case | shown by | state |
-|---|---|---|
-| 1 code found cold no longer fits hot | beat_mc at ff_hot: the search at 0.70 V and 0 C, the codes it reaches held at 0.80 V and 70 C, both extremes, every sample; rows drift_beat_low, drift_beat_high | built; rows judged in CI |
-| 2 no corner runs the switches at slow process with a low 1.2 V rail | vco_inl at ss_cold runs the INL again with the switches' rail at 1.08 V; row inl_lowrail. The converter at that rail is not run | vco_inl built; the converter part on the pending list |
-| 3 the search leaves up to a whole step | threshold 27 in rtl/cal_ctrl.sv and benches/trim.py (design notes, failure 6); ctrl_rtl bench checks 2.0 +/- 0.3 MHz | fixed |
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - a fast die calibrated at 0.70 V and 0 C runs at 0.80 V and 70 C with
+       its code held
+     - moderate
+     - beat window sized for the drift
+     - own rows drift_beat_low, drift_beat_high (beat_mc at ff_hot)
+   * - 2
+     - no corner runs the switches at slow process with a low 1.2 V rail
+     - moderate
+     - pass switch sized for the 1.08 V rail
+     - own row inl_lowrail (vco_inl at ss_cold); the converter at that rail
+       is the make target converter-lowrail, run outside CI
+   * - 3
+     - a threshold set without the step left the beat up to a whole step
+       off centre
+     - moderate
+     - threshold from the measured step, so that the final error is centred
+     - ctrl_rtl (2.0 +/- 0.3 MHz in every judged case)
+
+Review of the first cut
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - fault
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - one converter corner cost about 6 CPU-hours, so only tt ran
+     - serious
+     - wire loads on the FDCs' sub-fF nets and a 0.25 ns step cap end the
+       Newton failures; one calibration deck a corner and the DC steps side
+       by side at its code
+     - converter rows at every corner in CI; README run-time table
+   * - R2
+     - a ring stuck at ff_hot; with one half dead cal_ctrl raised DONE and
+       no ERR
+     - serious
+     - stronger feedforward and latch; ERR from each half's count and from
+       the halves' difference
+     - rows start_ic, start_ramp at every corner; ctrl_rtl cases dead half,
+       aliased half, late ring
+   * - R3
+     - the noise estimate read one point and misjudged the in-band flicker
+       by some 15 dB
+     - serious
+     - ring_noise by each device's quasi-static sensitivity and .noise
+       spectrum; ring PMOS gate area doubled
+     - own row snr_pn at every corner
+   * - R4
+     - trim unit 2.6x too small
+     - serious
+     - segment lengths for the measured rppd; threshold from the measured
+       step; real step laws in ctrl_rtl
+     - beat0_p, beat0_n at every corner; ctrl_rtl
+   * - R5
+     - sampler margins measured only by hand
+     - moderate
+     - resolution benches in CI
+     - own rows mixer_margin, fdc_res_margin at every corner, with mismatch
+   * - R6
+     - the INL run's repeated point moved 7.75 ppm at ff_hot
+     - moderate
+     - period fitted through every crossing, not its two end crossings
+     - own row repeat at every corner
+   * - R7
+     - benches drove the core from ideal sources
+     - moderate
+     - 1 kohm sources with 10 ns edges, the clock and the controller's
+       outputs through 1.2 V drivers in transistors (benches/drivers.sp)
+     - converter, beat_mc, vco_inl
+   * - R8
+     - no wire loads
+     - moderate
+     - estimated loads on every net of the blocks that are not drawn (design
+       notes, table)
+     - every bench
+   * - R9
+     - review table in the wrong place, documents naming plan items, files
+       opening with summaries
+     - moderate
+     - this table; the documents rewritten
+     - reading
+
+Review of the revised plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - fault
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - chopping the inputs leaves an unshaped quantization error at every
+       swap (about 33 dB SQNR at 64 clocks a phase)
+     - serious
+     - no chopping
+     - not applicable: not built
+   * - P2
+     - the noise budget had no lever that closes it
+     - serious
+     - ring PMOS gate area (doubled), a lower f0 and K as reserves
+     - own row snr_pn; row sndr once the model is built
+   * - P3
+     - the calibration deck is serial and at least 11 us: about 69
+       CPU-minutes at tt
+     - serious
+     - see R1; the calibration deck now ends ten cycles after DONE
+     - README run-time table; CI's time

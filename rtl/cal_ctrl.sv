@@ -9,8 +9,8 @@ module cal_ctrl (
   output logic       err
 );
 
-  // trim step as measured, the largest of the corners (ff_hot)
-  localparam real STEP_MHZ = 0.19;
+  // largest measured trim step of one half (ff_hot, code 15)
+  localparam real STEP_MHZ = 0.21;
 
   localparam real CENTRE_MHZ     = 2.0;
   localparam real COUNTS_PER_MHZ = 12.8;

@@ -1,177 +1,172 @@
 # gonbeat design notes
 
-Each design failure met so far, with its cause and its fix, and the runs
-that sized the design. "Session run" means a run made by hand during the
-design session of 2026-12-19 from the deck named; those decks and their
-waveforms were not kept unless a bench is named.
+These notes keep the runs that sized the design and each design failure,
+with its symptom, cause and fix. A "session run" is a deck run by hand
+while designing; its deck and waveforms were not kept. Every other figure
+names the bench and corner that printed it.
 
-## First run: one ring at three corners (issue 1, DR1, DR6)
+## Frequency plan
 
-Deck: ring_vco alone with an ideal VTUNE source stepped through
-V* = VDD - VTUNE = 0.60 to 0.34 V, 0.6 us a step (session run). Ring current
-I and frequency f per corner (ring devices 8u/0.32u):
+The ring runs at f = I / (16 C V*), where I is the tune network's current
+I = (VDD - V* - VIN) / R1 + (VDD - V*) / R2 - Gb V* and V* = VDD - VTUNE is
+the voltage the ring needs to carry it. The first sizing (ring_vco alone on
+an ideal VTUNE, session runs) found the charge per cycle and node,
+I / (16 f V*), near 90 fF and nearly constant, so the equation holds. With
+W/L near 25 on the ring devices V* stays low, which keeps the headroom
+VDD - V* and so f_REF from spreading more than 2.8x over the corners. The
+replica's bleed leg moves its ring by Gb / (16 C), the same at every corner,
+so it sets the beat centre; the mains' 4-bit trim covers what is left.
 
-| V* (V) | tt f / I | ss_cold f / I | ff_hot f / I |
+Present cell (ring NMOS 8u/0.32u, PMOS 11.4u/0.45u, latch 1.5u/0.32u,
+feedforward rhigh 0.5u x 57u; R1 129 kohm and R2 18.92 kohm at code 1000,
+bleed 785 um of rppd 1 um wide). Session runs of one vco at VIN 0.30 V and
+code 1000, the beat taken against the replica of the same corner:
+
+| corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 0.50 | 53.5 MHz / 38.0 uA | 24.2 MHz / 15.8 uA | 99.0 MHz / 78.5 uA |
-| 0.46 | 34.7 / 22.0 | 12.2 / 7.1 | 75.4 / 53.8 |
-| 0.42 | 20.1 / 11.3 | 5.0 / 2.7 | 54.3 / 34.7 |
-| 0.38 | 10.1 / 5.1 | (below 0.42 V not resolved) | 36.5 / 20.7 |
+| f_main | 24.56 MHz | 15.29 MHz | 37.25 MHz |
+| f_REF | 22.55 MHz | 13.29 MHz | 35.39 MHz |
+| beat centre | 2.006 MHz | 2.001 MHz | 1.861 MHz |
+| K, VIN 0.25 to 0.35 V | -7.33 MHz/V | -6.75 MHz/V | -7.70 MHz/V |
+| beat at code 0 / 15 | 0.965 / 3.020 MHz | 1.327 / 2.652 MHz | 0.419 / 3.273 MHz |
+| step a code, least to largest | 0.126 to 0.152 MHz | 0.080 to 0.097 MHz | 0.169 to 0.212 MHz |
+| VDD current, main / replica | 17.78 / 18.08 uA | 11.14 / 11.51 uA | 27.01 / 27.25 uA |
+| V* | 0.436 V | 0.471 V | 0.391 V |
 
-The charge per cycle, I / (16 f V*), is 80 to 100 fF a node and moves
-little, so f = I / (16 C V*) holds. Solving the tune network
-I = (VDD - V* - VIN)/R1 + (VDD - V*)/R2 - Gb V* against these curves
-(session script) gave R1 = 150 kohm, R2 = 22 kohm: V* = 0.47 / 0.43 / 0.38 V,
-f = 15.0 / 24.7 / 38.1 MHz, K = -7.0 / -7.9 / -8.4 MHz/V at
-ss_cold / tt / ff_hot. So f_REF spreads 2.6x, not the 4 to 7x that DR1
-feared, because W/L = 25 keeps V* low and the headroom VDD - V* from
-collapsing at ss_cold; K spreads only +/-10 % because it depends on V*, not
-on the headroom. A 250 kohm bleed leg put the replica 1.93 to 2.03 MHz below
-the mains at code 1000 at all three corners (estimate).
+The step grows by about 20 % from code 0 to 15 (R falls), and the MSB step
+is some 5 % smaller than its neighbours. Beat by code, MHz:
 
-Check on transistors (session run, main vco at code 1000 and the replica,
-VIN = 0.30 V, 3 us): f_main / f_REF / beat = 26.08 / 24.03 / 2.06 MHz at tt,
-15.81 / 13.79 / 2.02 MHz at ss_cold, 40.80 / 38.83 / 1.96 MHz at ff_hot;
-VDD current of the two rings 31.3 uA at tt. f_REF at ss_cold is 13.8 MHz,
-above the 13 MHz that DR10 asks for.
+| code | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 | 8 | 9 | 10 | 11 | 12 | 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 0.965 | 1.091 | 1.218 | 1.347 | 1.475 | 1.608 | 1.741 | 1.877 | 2.006 | 2.146 | 2.286 | 2.430 | 2.572 | 2.719 | 2.868 | 3.020 |
+| ss_cold | 1.327 | 1.407 | 1.489 | 1.571 | 1.656 | 1.740 | 1.827 | 1.913 | 2.001 | 2.089 | 2.180 | 2.271 | 2.365 | 2.458 | 2.554 | 2.652 |
+| ff_hot | 0.419 | 0.596 | 0.773 | 0.955 | 1.131 | 1.317 | 1.503 | 1.692 | 1.861 | 2.055 | 2.252 | 2.453 | 2.649 | 2.857 | 3.061 | 3.273 |
 
-Trim sizing from the same curves: the beat moves 0.105 MHz per 1 % of R at
-ss_cold, 0.17 at tt and 0.25 at ff_hot. One unit of 0.76 % of R gives 16
-codes over -5.3 to +6.1 % of R: +/-0.6 MHz of beat at ss_cold and 0.19 MHz a
-step at ff_hot, inside the plan's 0.3 MHz step.
+The controller's threshold follows from the largest step, 0.21 MHz:
+floor(12.8 x (2.0 + 0.21 / 2)) = 26. A bit is cleared once the whole-number
+count passes 26.5, and the search stops up to one step below that point, so
+the final beat error is centred. The ctrl_rtl bench sweeps step laws of
+0.08, 0.13 and 0.19 MHz a code with weight errors and pair offsets up to
+0.2 MHz: worst final error 0.247 MHz against the 0.3 MHz budget.
+
+## Wire load estimates
+
+Every net of a block that is not drawn carries an estimated wire load to
+VSS, about 0.1 fF per um of the route it will have, in the block's own file
+(nets inside a cell) or in gonbeat_core (nets between cells). The vco cell
+takes its wiring from its extracted layout once drawn.
+
+| nets | route | load |
+|---|---|---|
+| inside dff_mix, fdc, saff, lvl_up | about 10 um inside a cell | 1 fF each |
+| CALB (in_short), M (bench drivers) | | 2 fF, 1 fF |
+| XP, XN, PHP, PHN, CAL | input switch or tap to its neighbours, about 50 um | 5 fF |
+| R0, R90 | replica taps across four mixers, about 150 um | 15 fF |
+| QIP, QQP, QIN, QQN, FDL0 to FDL3 | mixer to FDC, FDC to level shifter, about 20 um | 2 fF |
+| CLKL, CLK, CLKB | 0.75 V clock to four FDCs, 1.2 V clock in | 15, 10, 1 fF |
+| FD0 to FD3 | to the logic, about 100 um | 10 fF |
+| VCM, TRIM0 to TRIM3 | along the three vco cells, about 200 um | 20 fF |
+
+## Converter run time
+
+The converter bench runs one calibration deck a corner (reset, the search
+with cal_ctrl in Icarus through d_cosim, then ten cycles with the code held
+for beat0 and power) and then the five DC steps side by side, each its own
+deck held at the code that the calibration found, started from a
+differential .ic with three settle cycles.
+
+Profile of the first cut at tt (0.6 us, one thread): 31 % of the time points
+rejected, 7 to 10 Newton iterations a point, 88 % of the time in device
+evaluation at some 5 ms an iteration. Session runs of 0.6 us, split by block
+and by setting, found where it goes:
+
+| deck, 0.6 us at tt | accepted / rejected points | iterations | CPU |
+|---|---|---|---|
+| whole core, XSPICE (trtol cut to 1) | 2296 / 1032 in 0.5 us | 15423 | 79 s in 0.5 us |
+| the same, xtrtol 7 | stopped at 0.49 us, Newton failure | | |
+| no XSPICE, trtol 7 | stopped at 0.14 us, Newton failure | | |
+| three vcos and in_short alone, trtol 7 | 996 / 358 | 7110 | 8 s |
+| plus the four mixers | 893 / 249 | 10598 | 24 s |
+| plus the clock buffer | 958 / 283 | 10810 | 28 s |
+| plus the four FDCs | stopped at 0.57 us, Newton failure | | |
+| FDCs with 1 fF on every inner net | 938 / 281 | 11573 | 74 s |
+| whole core, 1 fF wire loads, XSPICE, xtrtol 4 | 1282 / 458 | 10731 | 54 s |
+
+A step deck with trtol 4 stopped on Newton failures in four of five runs
+(nodes trim2, vcm and others), after 10 to 15 iterations a point. Capped at
+0.25 ns, the same deck ran with 5 iterations a point and few rejections, at
+the same cost. rshunt 1 nS on every node carried decks past failures that
+stopped them at 1 pS; it adds some 0.3 uA in all, which the power figure
+includes. The calibration deck at tt (9.5 us, xtrtol 4, before the cap)
+took 19 CPU-minutes: 27020 accepted and 10914 rejected points, 7.5
+iterations an accepted point.
 
 ## Failures and fixes
 
-1. **Tap inverter could not take the ring's swing.** The ring nodes swing
-   VTUNE..VDD; a plain inverter on VSS sees VGS = VTUNE (0.25 to 0.45 V)
-   when 'off'. First fix, a cross-coupled restorer with PMOS inputs, failed
-   too: its rail-to-rail NMOS pair (VGS = VDD) beat the PMOS (VGS = V*) and
-   the tap never toggled (session run, tt). Fix: the pull-down path is two
-   NMOS in series, one gated by the ring node itself (nearly off at
-   VGS = VTUNE), one by the cross couple; PMOS 4u/0.13u against NMOS
-   0.15u/1u.
-2. **Feedforward resistors stalled the ring.** rppd 0.5u x 60u (31 kohm)
-   made a stable mid-rail DC point at V* = 0.40 V (all A and B at 0.53 V):
-   at those currents the inverters' output resistance is far above 31 kohm.
-   310 kohm (rppd 0.5u x 600u) oscillated, but its area added some 27 fF a
-   node (C_eff 120 fF instead of 57). Fix: 310 kohm in rhigh (0.5u x 114u),
-   a fifth of the area.
-3. **Ring devices 4u/0.65u needed too much V*.** At ss_cold the ring needed
-   0.52 V for 8 uA, leaving 0.18 V of headroom. Fix: 8u/0.32u (same 2.56 um2
-   area for matching, W/L 25): some 60 mV less V*.
-4. **Simulation step set by the output step.** `tran 20p 6u 0 50p` took
-   3 minutes a ring: ngspice limits the step to the print step. With
-   `tran 1n T 0 0.2n` a ring costs about 10 s of CPU per us, with the
-   frequency within 0.1 % of the 50 ps run.
-5. **Converter run time (DR8).** One 26 us converter deck (three rings, four
-   mixers, four FDCs, four level shifters, about 900 devices, cal_ctrl in
-   d_cosim) cost 107 s of CPU per 0.3 us with gear and reltol 1e-3: about
-   2.6 hours a corner on one thread. Causes: every device is evaluated at
-   every Newton iteration (about 12 ms an iteration), 5 to 11 iterations a
-   time point, and XSPICE cuts trtol to 1 when 'A' devices are present,
-   which tripled the time points. trap was 20 % faster but stopped with
-   'timestep too small' at a restorer node; xtrtol=7 stopped the same way;
-   gmin, rshunt, vntol and abstol changed nothing. Fix: gear with xtrtol=4
-   (1.45x), and the converter bench runs two decks side by side, each with
-   its own reset and calibration (A: -200, -100, 0 mV; B: +100, +200 mV),
-   one thread each; the bench checks that both reached the same code.
-6. **Controller threshold.** Keeping or clearing each bit against 26 ends
-   up to a whole step low (second review, case 3); 28 ended up to 0.33 MHz
-   high in the controller bench (case large_step_worst). Counts are whole
-   numbers, so the decision switches at threshold + 0.5; the centre is 25.6
-   counts and half a 0.3 MHz step is 1.9 counts: 27. The controller bench
-   then passes all 36 cases, worst beat error 0.225 MHz (ctrl_rtl bench).
-7. **Mismatch with one ring a deck.** The trim search first ran the three
-   rings in one deck, so that a sample drew the same devices in every deck;
-   the rings that a deck did not measure sat unpowered but were still
-   evaluated, and a sample took 10 to 18 minutes of CPU. Each ring now runs
-   alone with a seed of its own derived from the sample's (1000 s + 1, 2, 3
-   for P, N and the replica: benches/trim.py). A session run at ss_cold,
-   sample 1, showed the draws act: P 15.829 MHz, N 15.718 MHz, replica
-   13.760 MHz at code 1000. A later `.option seed` after signoff's header did
-   not override it (three seeds gave the same frequency), so the bench writes
-   the header anew with its own seed line.
-8. **beat_mc cost.** With 0.3 + 0.6 us a point a sample took about 10
-   minutes; settling 0.1 us (10 time constants of VTUNE) and a 0.3 us window
-   (4 to 12 periods, crossings interpolated) brought it to 4 to 5 minutes
-   at tt and ss_cold and 8 at ff_hot, where the held-code case runs a second
-   search (session runs, loaded machine). The lowest and highest beats are
-   taken at the lowest and highest reachable codes, where they lie: a beat
-   rises with the code (each bit shorts a segment) and falls with its own
-   input.
-9. **INL numerics (DR9).** DR9 asked for 5 ps maximum steps. A ring costs
-   about 2 ms a Newton iteration; 11 us at 5 ps is some 4 hours a corner.
-   The bench uses 0.2 ns and reports repeat_ppm: 0.0001 ppm at tt and
-   1.19 ppm at ss_cold (session runs), inside the 2 ppm row; the INL was
-   0.014 % at tt and 0.004 % at ss_cold.
-10. **StrongARM flip-flop stuck half-discharged (fdc).** With rail-to-rail
-    inputs, once IN settles the input device on the losing side is off, so
-    that side had no path to ground and the latch sat 20 to 50 ns between
-    states when IN moved at the decision instant (block bench, tt and ss).
-    Fix: an always-on short between the input pair's drains.
-11. **StrongARM settling at ss_cold (fdc).** Even with the short, settling
-    took about 45 ns at ss_cold: minimum-length latch devices barely conduct
-    near mid-rail at a high threshold. Fix: long-channel cross-coupled pairs
-    (NMOS 0.6u/0.5u, PMOS 1.5u/0.2u); settling 11 ns at ss_cold in the
-    block bench. The 'previous sample' register is three flip-flops on
-    alternate edges, so no register relies on a clock-to-Q versus hold race.
-12. **Mixer latches could not settle at ss_cold (dff_mix).** The first
-    two-flop cut had a 47.5 ns settling time constant at ss_cold; at a
-    balanced sample Q moved on a falling clock edge (block bench: 4 misses
-    at 20 and 25 MHz). Cause: the sg13_lv threshold is far higher at
-    l = 0.13u. Fix: latch-loop devices NMOS 0.3u/0.5u and PMOS 0.6u/0.26u
-    (tau 1.86 ns) and a third flop; Q lags two replica periods more, the
-    same in every mixer. The margin at ss_cold and 25 MHz is thin (stage A
-    settled in 35.99 ns against 36.0 ns, block bench).
-13. **Phase noise short of the plan.** ring_noise (an estimate from .noise
-    on one stage biased through tune_net, session runs) gives L(100 kHz)
-    = -87.0 / -88.9 / -91.2 dBc/Hz and FOM 156.3 to 156.8 dB at ss_cold /
-    tt / ff_hot, against the plan's FOM of 160.5 dB at ff_hot (stretch
-    row ring_fom). The tune network's FM part is 10 to 14 dB under the
-    stage's own noise. Open: the SNDR row waits for the model (issue 3),
-    which will show whether this binds.
-14. **Device count and simulation time.** The mixers (56 devices each) and
-    FDCs (about 90 each with their flip-flop) are more than half of the
-    converter's devices, and every device is evaluated at every Newton
-    iteration. Open: a lighter mixer and FDC would shorten every converter
-    run (DR8).
-15. **Converter decks stop on numerics.** With gear and reltol 1e-3 the
-    -200 mV deck stopped with 'timestep too small' at 0.58 us (node CALB of
-    in_short) in two runs; rshunt = 1e12 and four other tolerance sets each
-    carried it past (session runs to 0.75 us). In the first CI run of this
-    session the +100 mV deck then stopped at 2.0 us at a ring node. The
-    bench now reruns a stopped deck at once with other tolerances (abstol
-    1e-10 and vntol 1e-5, then rshunt 1e10 and gmin 1e-10), and fails when
-    none carries it. The kit's note (gear with reltol 1e-4) costs three
-    times the run time, which CI can't hold.
-16. **DR3 miss at ff_hot: the ring stays in A(i) = B(i).** vco_start
-    (session runs by a helper, and the CI run) finds the ring stuck at
-    ff_hot from the plain operating point and from the latched common-mode
-    state: even nodes 0.46 V, odd nodes 0.76 V, VTUNE 0.45 V; a 42 mV
-    differential kick decays below 0.1 mV in 30 ns, so it is a stable
-    state, not a symmetry artefact. At tt and ss_cold the ring starts in
-    0.31 us and 0.25 us; after a 50 us VDD ramp it oscillates at all three
-    corners. Cause: at ff_hot the inverters hold their rails against the
-    310 kohm feedforward and the weak latch. Open (row start_ic pending):
-    stronger common-mode breaking at ff_hot, staying above the 31 kohm that
-    made a mid-rail DC point at tt. The converter and the trim benches start
-    each ring from a differential .ic, so their rows are not affected.
-17. **Phase-noise estimate bias (ring_noise).** At the self-biased switching
-    point (V*/2) the stage sits below threshold and the noise came out
-    about 23 dB low (L_pm -112 dBc/Hz at tt, beyond what a ring can reach).
-    The deck biases the stage where a node crosses mid-swing, with its
-    input nearly at the end of its own swing, and averages rising and
-    falling edges. Its 1/f part dominates at 100 kHz; the white part alone
-    would give a FOM near 165 dB (printed, not judged).
-18. **INL numerics at ff_hot (DR9).** In the CI run of 2026-12-20 the
-    repeated point of the INL run moved 7.75 ppm at ff_hot (0.0001 ppm at
-    tt, 1.19 at ss_cold), over the 2 ppm row, while the INL itself was
-    0.038 %. The ring runs at 41 MHz there, so a 0.2 ns step is a larger
-    share of a period. Open (row repeat pending): a smaller step for the
-    INL run only at the fast corner, or longer windows.
-19. **A printed note voided the converter's figures.** In the CI run of
-    2026-12-20 the converter printed every figure at tt (cal_cycles 80,
-    beat0 2.115 MHz both halves, counts -20 / -9 / 0 / +9 / +20, 37.3 uW),
-    but signoff counted no value, because the bench had also printed a note
-    that it reran the +100 mV deck. Fix: that note goes to reruns.txt in the
-    run folder.
+1. **Tap inverter could not take the ring's swing.** Symptom: the tap never
+   toggled. Cause: the ring nodes swing between VTUNE and VDD, so a plain
+   inverter on VSS sees VGS = VTUNE when off; a cross-coupled restorer with
+   a rail-to-rail NMOS pair overpowered its PMOS. Fix: a restorer whose
+   pull-down is two NMOS in series, one gated by the ring node itself.
+2. **Feedforward resistors stalled the ring.** Symptom: 31 kohm of
+   feedforward gave a stable mid-rail point at tt. Cause: at these currents
+   the inverters' output resistance is far above 31 kohm. Fix: hundreds of
+   kohm, drawn in rhigh to keep the node capacitance down.
+3. **Ring devices 4u/0.65u needed too much V*.** Symptom: 0.18 V of
+   headroom at ss_cold. Cause: W/L 6. Fix: W/L near 25 at the same area.
+4. **Print step set the time step.** Symptom: 3 CPU-minutes a ring. Cause:
+   ngspice limits the step to the print step. Fix: `tran 1n T 0 0.2n`.
+5. **The ring held A(i) = B(i) at ff_hot.** Symptom: vco_start printed no
+   start at ff_hot from the latched common-mode state and from the
+   operating point; a 42 mV kick decayed in 30 ns. Cause: at the bcs rhigh
+   sheet and 70 C the 114 um feedforward was about 230 kohm, and the 0.5u/1u
+   latch had a twentieth of the strength of the PMOS holding each high node.
+   Fix, from a sweep of each mechanism alone at ff_hot: feedforward 0.5u x
+   57u (170 kohm at tt, 115 at ff_hot) and latch 1.5u/0.32u, together about
+   twice what starts the ring. The latched branch still exists at ff_hot
+   above 0.63 V but is unstable: the ring leaves it within 0.11 us.
+6. **vco_start's 50 us ramp showed nothing.** Symptom: a supply ramp from
+   0 V stays on the symmetric branch and can't find a stuck ring, and it
+   cost 5 to 11 CPU-minutes. Fix: the quasi-static form of a slow rail: the
+   DC solution followed up from 0 V and the latched branch followed down
+   from VDD, in 10 mV steps, then a 2 us transient from each point at 0.60
+   to 0.80 V. The first-cut ring fails this deck at ff_hot.
+7. **Trim unit 2.6x too small.** Symptom: one step was 0.29 % of R, +/-0.22
+   MHz of range at ss_cold. Cause: segment lengths computed for 1 um rppd
+   drawn 2.2 um wide. Fix: lengths from the measured 2.2 um rppd (117.5 ohm
+   per um plus 32 ohm of heads); the unit is 0.95 % of R, since 0.76 % still
+   fell short of +/-0.6 MHz at ss_cold. Each switch has a tenth of its
+   segment's resistance at the weakest drive (ff_hot, 1.08 V rail).
+8. **Ring PMOS flicker.** Symptom: the rings' in-band flicker comes 86 to
+   98 % from the ring PMOS. Fix: the PMOS gate area doubled (11.4u/0.45u),
+   R1 and R2 scaled by 0.86 and the bleed shortened to re-centre f_REF and
+   the beat.
+9. **A dead half calibrated without ERR.** Symptom: with one ring stuck the
+   search ended at 1111, DONE and no ERR. Cause: ERR looked only at the sum
+   of the last step. Fix: ERR also when either half's own count is below 2
+   in any step, or the halves differ by more than 5 counts (0.78 MHz; a
+   0.2 MHz pair offset with rounding reads 5 at most).
+10. **ERR unknown with fd unknown.** Symptom: the reset test found 93
+    unknown outputs. Cause: ERR was assigned from a comparison of an X
+    count. Fix: the decisions go through if statements, so an unknown count
+    keeps the trial bit and raises ERR.
+11. **Half limit 3 raised ERR on good dies.** Symptom: 8 sweep runs at
+    ff_hot read 2 counts on one half in the first step and still calibrated.
+    Fix: half limit 2.
+12. **StrongARM flip-flop stuck half-discharged.** Symptom: the saff sat
+    20 to 50 ns between states when IN moved at the decision. Cause: once
+    IN settled, the losing side had no path to ground. Fix: an always-on
+    short between the input pair's drains.
+13. **StrongARM and mixer latches slow at ss_cold.** Symptom: 45 ns saff
+    settling, and a 47 ns mixer time constant. Cause: the sg13_lv threshold
+    is far higher at l = 0.13 um (reverse short-channel effect). Fix:
+    long-channel latch devices; a third mixer flop.
+14. **Newton failures in the converter decks.** Symptom: decks stopped with
+    'timestep too small' at changing nodes, after 10 to 15 iterations a
+    point. Cause: the FDCs' sub-fF inner nets and time steps near 1 ns, on
+    which Newton diverges (the kit's MOS models have no limiting). Fix: the
+    wire load estimates on every net, a 0.25 ns step cap and 1 nS rshunt
+    (converter run time, above).
+15. **A printed note voided the converter's figures.** Symptom: signoff
+    counted no value at tt. Cause: the bench had printed a note of a rerun.
+    Fix: reruns go to reruns.txt in the run folder.
