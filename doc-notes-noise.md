@@ -47,10 +47,63 @@ main rings for the -20 dBV tone.
 Every figure below is an estimate from .noise and transients on the
 schematic ring; ngspice has no periodic noise analysis.
 
-## Results on the first-cut ring
+## Results
 
-Runs: `signoff sim signoff/gonbeat.toml ring_noise --corner C`, commit
-4251f7f (ring_vco and tune_net as in f7c37b7), schematic.
+Runs: `signoff sim signoff/gonbeat.toml ring_noise --corner C` at each
+corner, schematic. The bench is the same in every run (commit 4251f7f);
+the ring and tune network are those of the commit named.
+
+| ring (commit) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| first cut (f7c37b7): SNR_pn, 76 Hz to 20 kHz (dB) | 58.47 | 57.69 | 57.44 |
+| same, 10 Hz to 20 kHz (dB) | 57.45 | 56.59 | 56.38 |
+| latch 1.5u/0.32u, feedforward 170 kohm (d97ed75): SNR_pn (dB) | 55.49 | 55.98 | 54.50 |
+| same, 10 Hz to 20 kHz (dB) | 54.32 | 54.82 | 53.31 |
+| PMOS 11.4u/0.45u, tune network re-centred (4ee2445): SNR_pn (dB) | 58.33 | 58.81 | 57.34 |
+| same, 10 Hz to 20 kHz (dB) | 57.27 | 57.76 | 56.26 |
+
+The snr_pn row (57 dB) is met at every corner on the first cut and on the
+ring with the larger PMOS, by 0.34 dB at ff_hot, and missed at every corner
+on d97ed75.
+
+### Ring with the larger PMOS (4ee2445)
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| f0 (MHz) | 24.561 | 15.287 | 37.311 |
+| P of the vco (uW) | 13.71 | 7.84 | 22.48 |
+| K (MHz/V) | 7.318 | 6.739 | 7.759 |
+| df/dV_g PMOS, NMOS, latch (MHz/V) | -4.98, +1.86, -0.84 | -4.68, +1.07, -0.66 | -5.37, +2.96, -1.06 |
+| df/dV feedforward resistor (MHz/V) | 0.06 | 0.01 | 0.04 |
+| B side against A side, PMOS, NMOS, latch (%) | +1.0, +1.0, -2.8 | +0.4, +0.9, +0.8 | +0.2, +5.3, -4.2 |
+| zero-volt deck, late window (ppm) | -3.57, -1.69 | +0.12, -0.01 | +1.02, +2.41 |
+| S_vg at 1 kHz PMOS, NMOS, latch (nV/rtHz) | 335, 272, 616 | 323, 265, 593 | 354, 284, 646 |
+| tune network at VIN, 1 kHz (nV/rtHz) | 138 | 134 | 146 |
+| rppd noise against 4kT Re(Z) | 1.000 | 1.000 | 1.001 |
+| S_f at 1 kHz, 10 kHz (Hz^2/Hz) | 57.9, 10.2 | 44.0, 7.7 | 83.3, 14.1 |
+| a (Hz^2), b (Hz^2/Hz) | 52971, 4.94 | 40287, 3.71 | 76949, 6.37 |
+| share PMOS, NMOS, latch, tune, white (%) | 62.9, 5.8, 6.1, 4.7, 20.5 | 68.1, 2.4, 4.6, 5.2, 19.7 | 58.0, 11.4, 7.5, 4.0, 19.1 |
+| FOM, white (dB) | 162.51 | 162.06 | 162.89 |
+| CPU, whole bench (s) | 110 | 88 | 128 |
+
+The fast corner binds: its NMOS df/dV_g is 2.8 times that at ss_cold, and
+a fifth of the in-band noise is white at every corner. The PMOS still gives
+58 to 68 % of the in-band noise. The NMOS's B side differs from its A side
+by 5.3 % at ff_hot (8 ppm of frequency), which would move the total by
+about 0.6 %.
+
+### Ring with the stronger latch (d97ed75)
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| f0 (MHz), K (MHz/V) | 26.471, 8.188 | 15.991, 7.332 | 41.633, 8.997 |
+| df/dV_g PMOS, NMOS, latch (MHz/V) | -6.14, +1.71, -1.07 | -5.46, +0.97, -0.80 | -7.09, +3.14, -1.37 |
+| S_f at 1 kHz (Hz^2/Hz) | 151.0 | 107.7 | 232.3 |
+| share PMOS, latch, white (%) | 78.3, 4.0, 12.7 | 80.2, 3.0, 12.8 | 76.4, 4.8, 11.4 |
+| FOM, white (dB) | 162.01 | 161.45 | 162.45 |
+| CPU, whole bench (s) | 139 | 107 | 158 |
+
+### First-cut ring
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -78,10 +131,8 @@ corner, with their flicker taken at half the ring's swing across them
 within 2 % for the PMOS and NMOS; the latch's differences (up to 6 %) are
 1 to 2 ppm of frequency, the size of the numerics floor.
 
-The snr_pn row (57 dB) is met at every corner on the first-cut ring, by
-0.4 dB at ff_hot. The fast corner binds, where the NMOS share grows (its
-df/dV_g is 3.6 times that at ss_cold) and the white part is a fifth of the
-in-band noise.
+On the first cut the fast corner binds too (NMOS df/dV_g 3.6 times that at
+ss_cold).
 
 Against the review's quasi-static check (architecture, noise budget: 57.2 /
 56.4 / 55.7 dB over 10 Hz to 20 kHz, 1/f only, ring devices only) this bench
@@ -90,7 +141,7 @@ network and the white part added. Its PMOS df/dV_g is 6 % (ss_cold) to
 15 % (ff_hot) lower than the review's, and its S_vg at 1 kHz agrees within
 1 %.
 
-S_vg does not hang much on the bias chosen: at tt the PMOS's gate-referred
+S_vg depends little on the bias chosen: at tt the PMOS's gate-referred
 noise at 1 kHz stays within 443 to 478 nV/rtHz for |VGS| from 0.6 V* to V*
 and VDS from 0.1 V* to 0.9 V* (session deck, tt), and only rises (to
 626 nV/rtHz) at 0.4 V*, where the device carries little current. The
@@ -106,15 +157,16 @@ value is its upper end.
    state by up to 25 ppm; 16 rings for 1.6 us cost 532 CPU-s at tt. Cause:
    every ring's edges set the steps of all the others, so each ring's
    truncation error moves as the rings slide against each other. Fix: one
-   vco a deck. The reference alone then holds its frequency within 1.3 ppm
-   from window to window at tt, and within 0.2 ppm at ss_cold and ff_hot.
+   vco a deck. The zero-volt deck and the reference's late window then
+   stay within 4.4 ppm of the reference in every run, against device
+   effects of 30 to 500 ppm.
 2. **Gear integration moves the frequency more than the effects.** Symptom:
    the reference ring alone at tt (session decks, windows from 0.1 us on)
    ran at 26.0840 MHz with gear and reltol 1e-4 (0.2 ns steps), 26.0977
    with reltol 1e-5, 26.0958 with 1e-6 and 26.0942 with 1e-5 and 0.05 ns
    steps, against 26.0947 and 26.0946 with trapezoidal integration at
-   reltol 1e-5 (0.2 ns) and 1e-4 (0.05 ns). With
-   gear at 1e-4 the PMOS gave -329 / +280 ppm for -/+ 2 mV. Cause: gear's
+   reltol 1e-5 (0.2 ns) and 1e-4 (0.05 ns). With gear at 1e-4 the PMOS
+   gave -329 / +280 ppm for -/+ 2 mV. Cause: gear's
    numerical damping shifts an oscillator's frequency by hundreds of ppm,
    and the shift moves with the waveform. Fix: trapezoidal at reltol 1e-5.
    Cross-check at ff_hot: trapezoidal at reltol 1e-6 and 0.1 ns steps
@@ -125,6 +177,17 @@ value is its upper end.
    (0.45 us after 0.15 us). Cause: a window long enough for 7 periods at
    ss_cold holds 18 at ff_hot. Fix: the window is 10 periods of the
    reference ring (0.25 us at ff_hot), and the bench takes 163 CPU-s there.
+4. **A stronger latch and feedforward raise the PMOS's weight.** Symptom:
+   on d97ed75 SNR_pn fell to 55.5 / 56.0 / 54.5 dB (tt / ss_cold / ff_hot),
+   3.0, 1.7 and 2.9 dB under the first cut. Cause: the PMOS's df/dV_g rose
+   by 55, 24 and 60 % (tt: -3.97 to -6.14 MHz/V) and the latch's by 2 to 2.5
+   times, while S_vg stayed. Each ring change alone does most of it
+   (session decks at tt, the rest as in d97ed75): the latch change alone
+   gives a PMOS df/dV_g of -5.53 MHz/V, the 170 kohm feedforward alone
+   -5.59, and the new tune network on the first-cut ring -3.96. Fix: PMOS
+   gate area doubled at the same W/L (11.4u/0.45u, 4ee2445). Its S_vg at
+   1 kHz falls from 470 to 335 nV/rtHz at tt and its df/dV_g to -4.98 MHz/V,
+   and SNR_pn is 58.3 / 58.8 / 57.3 dB.
 
 ## Not covered
 
