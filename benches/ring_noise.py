@@ -22,7 +22,7 @@ BOLTZMANN = 1.380649e-23
 MOS = ("pmos", "nmos", "latch")
 
 # transient: one vco a deck, trapezoidal with tight tolerances; gear at
-# reltol 1e-4 is some 500 ppm off in frequency, more than the effects measured
+# reltol 1e-4 is some 400 ppm off in frequency, more than the effects measured
 SETTLE, REF_STOP, PERIODS, TMAX = 0.15e-6, 0.85e-6, 10, 0.2e-9
 OPTIONS = "method=trap reltol=1e-5"
 JOBS = 2
