@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import trim  # noqa: E402
 
 T_CLK, T_EDGE0, T_RELEASE = 100e-9, 50e-9, 230e-9
 SETTLE, COUNTED, WINDOW = 3, 32, 10
@@ -19,6 +20,7 @@ STEP_NAMES = ("clk", "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
 RETRY = ("method=gear reltol=1e-3 rshunt=1e9 xtrtol=2 trtol=2",
          "method=gear reltol=1e-4 rshunt=1e9 xtrtol=1 trtol=1")
 HERE = Path(__file__).resolve().parent
+PARENTS = ("vco", "fdc", "gonbeat_core")
 
 
 def crossings(t, v, level):
@@ -111,17 +113,29 @@ def body(name, params):
     return text
 
 
-def run_all(out, decks, analyse, corner):
-    """Run decks side by side; a deck that stops on 'timestep too small'
-    starts again with tighter steps, recorded in reruns.txt."""
-    waiting = {name: spicerun.start(out, name, text) for name, text in decks.items()}
+def run_all(out, decks, corner, started=None):
+    """Run decks (name: (text, analyse)) side by side; a deck that stops on
+    'timestep too small' starts again with tighter steps, recorded in
+    reruns.txt. started: runs of these decks already going."""
+    waiting = dict(started or {})
+    waiting.update({name: spicerun.start(out, name, text) for name, (text, _) in decks.items() if name not in waiting})
     retries = {name: list(RETRY) for name in decks}
     results = {}
+    try:
+        wait_all(out, decks, corner, waiting, retries, results)
+    finally:
+        for _, process in waiting.values():
+            process.kill()
+    return results
+
+
+def wait_all(out, decks, corner, waiting, retries, results):
     while waiting:
         for name, (folder, process) in list(waiting.items()):
             if process.poll() is None:
                 continue
             del waiting[name]
+            text, analyse = decks[name]
             try:
                 spicerun.finish(folder, process, folder.name, outputs=("converter.txt",))
             except spicerun.SimError as error:
@@ -130,12 +144,29 @@ def run_all(out, decks, analyse, corner):
                 options = retries[name].pop(0)
                 with open(out / "reruns.txt", "a") as log:
                     log.write(f"{folder.name}: {error}; again with .options {options}\n")
-                text = spicerun.replace_options(decks[name], options)
-                waiting[name] = spicerun.start(out, f"{name}_{len(RETRY) - len(retries[name])}", text)
+                waiting[name] = spicerun.start(out, f"{name}_{len(RETRY) - len(retries[name])}",
+                                               spicerun.replace_options(text, options))
                 continue
             results[name] = analyse(folder, corner)
         time.sleep(5)
-    return results
+
+
+def code_at_done(folder, process):
+    """The code that the controller wrote at DONE, or None if the deck ended
+    without writing it."""
+    path = folder / "done.txt"
+    while process.poll() is None and not path.exists():
+        time.sleep(5)
+    time.sleep(1)
+    return int(path.read_text().split()[0]) if path.exists() else None
+
+
+def step_decks(code, header, tag=""):
+    bits = {f"b{b}": (code >> b) & 1 for b in range(4)}
+    return {step_name(mv) + tag: (spicerun.deck(f"converter step {mv} mV, code {code}",
+                                                body("converter_step.sp", {"sdc": mv / 1000, **bits}),
+                                                parents=PARENTS, header=header), analyse_step)
+            for mv in STEPS_MV}
 
 
 def main():
@@ -146,16 +177,35 @@ def main():
         corner["vddd"] = float(os.environ["GONBEAT_VDDD"])
         params["vddd"] = corner["vddd"]
     header = spicerun.header(out, **params)
-    parents = ("vco", "fdc", "gonbeat_core")
 
-    cal_text = spicerun.deck("converter calibration", body("converter.sp", {}), parents=parents, header=header)
-    cal = run_all(out, {"cal": cal_text}, analyse_cal, corner)["cal"]
-
-    bits = {f"b{b}": (cal["code"] >> b) & 1 for b in range(4)}
-    decks = {step_name(mv): spicerun.deck(f"converter step {mv} mV, code {cal['code']}",
-                                          body("converter_step.sp", {"sdc": mv / 1000, **bits}),
-                                          parents=parents, header=header) for mv in STEPS_MV}
-    steps = run_all(out, decks, analyse_step, corner)
+    # The DC steps start at once at the code that the controller's search
+    # gives on the rings alone, so that they run beside the calibration. The
+    # co-simulated controller writes its code at DONE; where it differs, the
+    # steps start again at once at that code.
+    cal_text = spicerun.deck("converter calibration", body("converter.sp", {}), parents=PARENTS, header=header)
+    started = {"cal": spicerun.start(out, "cal", cal_text)}
+    try:
+        rings = trim.Rings(out / "search", vhi=corner["vddd"])
+        f_ref, table, _, _ = trim.search(rings)
+        guess = trim.nominal(rings, f_ref, table)
+        decks = step_decks(guess, header)
+        started.update({name: spicerun.start(out, name, text) for name, (text, _) in decks.items()})
+        code = code_at_done(*started["cal"])
+    except BaseException:
+        for _, process in started.values():
+            process.kill()
+        raise
+    if code is not None and code != guess:
+        with open(out / "reruns.txt", "a") as log:
+            log.write(f"steps: the rings' search gave code {guess}, the controller {code}; steps again at {code}\n")
+        for name in decks:
+            started.pop(name)[1].kill()
+        decks = step_decks(code, header, "_held")
+    results = run_all(out, {"cal": (cal_text, analyse_cal), **decks}, corner, started)
+    cal = results.pop("cal")
+    steps = {name.removesuffix("_held"): value for name, value in results.items()}
+    if cal["code"] != (guess if code is None else code):
+        raise spicerun.SimError(f"the steps ran at code {guess if code is None else code}, the calibration ended at {cal['code']}")
     counts = [steps[step_name(mv)]["count"] for mv in STEPS_MV]
     zero = steps[step_name(0)]
 

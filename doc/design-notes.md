@@ -49,6 +49,66 @@ the final beat error is centred. The ctrl_rtl bench sweeps step laws of
 0.08, 0.13 and 0.19 MHz a code with weight errors and pair offsets up to
 0.2 MHz: worst final error 0.247 MHz against the 0.3 MHz budget.
 
+## Noise estimate
+
+ring_noise estimates one main ring's in-band frequency noise from .noise
+and short transients, since ngspice has no periodic noise analysis. Each
+ring device's df/dV_g comes from a +/-2 mV source in series with its gate
+(one vco a deck, central difference, frequency fitted over ten periods);
+one device of each kind stands for its 16 copies, and the B-side copy is run
+to show the symmetry. Each device's gate-referred spectrum comes from .noise
+at its on-bias, the tune network's from .noise referred to VIN and times K
+(its rppd thermal noise checks against 4kT Re(Z) within 0.1 %). The white
+part uses Gamma_rms of a 16-node ring (Hajimiri and Lee, "A General Theory
+of Phase Noise in Electrical Oscillators"). SNR_pn is (K A)^2 / 2 over the
+integral of both rings' S_f from 76 Hz (2^17 clocks at 10 MHz) to 20 kHz,
+A = 0.1414 V. The fit S_f(f) = a / f + b is what the real-number model will
+use.
+
+ring_noise at each corner (`signoff sim`, schematic ring, estimates from
+.noise):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNR_pn, 76 Hz to 20 kHz | 58.33 dB | 58.81 dB | 57.34 dB |
+| SNR_pn, 10 Hz to 20 kHz | 57.27 dB | 57.76 dB | 56.26 dB |
+| df/dV_g PMOS, NMOS, latch | -4.98, +1.86, -0.84 MHz/V | -4.68, +1.07, -0.66 MHz/V | -5.37, +2.96, -1.06 MHz/V |
+| S_vg at 1 kHz PMOS, NMOS, latch | 335, 272, 616 nV/rtHz | 323, 265, 593 nV/rtHz | 354, 284, 646 nV/rtHz |
+| a, b | 52971 Hz^2, 4.94 Hz^2/Hz | 40287 Hz^2, 3.71 Hz^2/Hz | 76949 Hz^2, 6.37 Hz^2/Hz |
+| share PMOS, NMOS, latch, tune, white | 63, 6, 6, 5, 21 % | 68, 2, 5, 5, 20 % | 58, 11, 8, 4, 19 % |
+| white FOM | 162.5 dB | 162.1 dB | 162.9 dB |
+
+The fast corner binds (0.34 dB of margin): its NMOS df/dV_g is 2.8 times
+that at ss_cold. The feedforward resistors give under 0.02 % of the
+in-band noise. Not in the estimate: the input path (front end and in_short),
+the tap restorers, mismatch and codes other than 1000. On the first-cut
+ring the same bench gives 57.5 / 56.6 / 56.4 dB over 10 Hz to 20 kHz,
+against the review's quasi-static check of 57.2 / 56.4 / 55.7 dB (ring
+devices only, 1/f only).
+
+## Crossed corners
+
+benches/crossed/crossed.toml runs each block's shortest bench once, outside
+CI (`make crossed`), where the specification's ranges cross: slow and cold
+at the high supply, slow and hot at the low supply, fast and hot at the low
+supply, fast and cold at the high supply, and passives against transistors
+(ss MOS with bcs resistors and capacitors at 0.70 V and 0 C, ff MOS with
+wcs at 0.80 V and 70 C). The 1.2 V rail is at the end of its range that
+weakens the switches. Run of 2026-12-20 (`make crossed`, schematic ring):
+
+| corner | f_REF | start_ic, start_ramp | nominal code, beat0 | beat low / high | FDC edge margin |
+|---|---|---|---|---|---|
+| ss, 0.80 V, 0 C | 18.40 MHz | 0.13, 0.23 us | 8, 2.013 MHz | 1.252 / 2.782 MHz | 53.0 ns |
+| ss, 0.70 V, 70 C | 16.77 MHz | 0.16, 0.14 us | 10, 2.013 MHz | 1.248 / 2.894 MHz | 9.3 ns |
+| ff, 0.70 V, 70 C | 29.44 MHz | 0.09, 0.07 us | 9, 2.046 MHz | 1.073 / 3.026 MHz | 25.9 ns |
+| ff, 0.80 V, 0 C | 31.04 MHz | 0.08, 0.10 us | 7, 1.977 MHz | 0.996 / 2.946 MHz | 51.1 ns |
+| ss MOS, bcs passives, 0.70 V, 0 C | 14.98 MHz | 0.20, 0.20 us | 4, 2.022 MHz | 1.069 / 2.998 MHz | 23.5 ns |
+| ff MOS, wcs passives, 0.80 V, 70 C | 31.45 MHz | 0.15, 0.14 us | 10, 1.942 MHz | 1.086 / 2.803 MHz | 49.0 ns |
+
+Every figure holds its row. The passives against the transistors move the
+nominal code furthest (4 at ss MOS with fast passives), inside the trim's
+reach.
+
 ## Wire load estimates
 
 Every net of a block that is not drawn carries an estimated wire load to
@@ -167,6 +227,37 @@ iterations an accepted point.
     which Newton diverges (the kit's MOS models have no limiting). Fix: the
     wire load estimates on every net, a 0.25 ns step cap and 1 nS rshunt
     (converter run time, above).
-15. **A printed note voided the converter's figures.** Symptom: signoff
+15. **Noise bench: rings sharing one transient.** Symptom: device effects
+    wandered 20 to 40 ppm from window to window. Cause: every ring's edges set
+    the steps of the others. Fix: one vco a deck; a zero-volt deck stays
+    within 4.4 ppm against effects of 30 to 500 ppm.
+16. **Gear moves an oscillator's frequency.** Symptom: the reference ring
+    ran 400 ppm off with gear at reltol 1e-4, and the PMOS effect was
+    lopsided (-329 / +280 ppm). Cause: gear's numerical damping. Fix:
+    ring_noise integrates with trap at reltol 1e-5.
+17. **A stronger latch and feedforward raised the PMOS's weight.** Symptom:
+    SNR_pn fell to 55.5 / 56.0 / 54.5 dB with the start-up fix alone.
+    Cause: the PMOS's df/dV_g rose by 24 to 60 %. Fix: failure 8, the
+    doubled PMOS gate area.
+18. **A printed note voided the converter's figures.** Symptom: signoff
     counted no value at tt. Cause: the bench had printed a note of a rerun.
     Fix: reruns go to reruns.txt in the run folder.
+
+## Open limits
+
+- A ring that starts five to seven clocks into the first counting window
+  loses fewer counts than the halves' difference limit must allow, so ERR
+  stays low while the first decision is wrong (up to +0.55 MHz of final
+  beat error in the controller bench's sweep, 58 to 135 of about 3100 late
+  starts a corner). The controller bench keeps one such case as a listed
+  miss. start_ic bounds the ring's start to 1 us from any state.
+- Both halves aliased in their mixers agree with each other, so ERR stays
+  low; the alias rule (f_REF >= 13 MHz at ss_cold, beat <= 3.5 MHz) is what
+  prevents it.
+- One ring with its tune network draws 13.3 uW at tt against 11 uW in the
+  power budget: the doubled PMOS adds some 20 % of node capacitance at a
+  frequency that f_REF >= 13 MHz at ss_cold fixes. The power row (50 uW) is
+  met.
+- The converter bench costs about 56 CPU-minutes a corner at tt, over the
+  25 minutes of wall time a corner that the budget allows on a loaded
+  machine (README, run times).
