@@ -1,4 +1,4 @@
-vco_beat: one vco cell at code 1000 and VIN 0.30 V, free-running and with the replica's bleed leg on
+vco_beat: two vco cells at code 1000 and VIN 0.30 V, one as a main ring and one with the replica's bleed leg on
 
 * the rail rises in 20 ns: from a plain operating point the ring sits on its
 * symmetric mid-rail point, which nothing in a schematic without mismatch upsets
@@ -27,11 +27,11 @@ save v(ph0a) v(ph0b)
 tran 0.2n 2u 0 0.2n
 let half = vdd/2
 meas tran ta1 when v(ph0a)=$&half rise=4
-meas tran ta2 when v(ph0a)=$&half rise=24
+meas tran ta2 when v(ph0a)=$&half rise=20
 meas tran tb1 when v(ph0b)=$&half rise=4
-meas tran tb2 when v(ph0b)=$&half rise=24
-let f_vco = 20/(ta2 - ta1)/1e6
-let f_ref = 20/(tb2 - tb1)/1e6
+meas tran tb2 when v(ph0b)=$&half rise=20
+let f_vco = 16/(ta2 - ta1)/1e6
+let f_ref = 16/(tb2 - tb1)/1e6
 let beat = f_vco - f_ref
 echo "f_vco_mhz = $&f_vco"
 echo "f_ref_mhz = $&f_ref"
