@@ -34,7 +34,7 @@ GUARD = 0.6
 FINGER_RING = 6.0
 FINGER_SMALL = 4.0
 COLUMN_GAP = 0.9
-FEEDFORWARD_PIECES = 2
+FEEDFORWARD_PIECES = 4
 UNIT_LENGTH = 60.0
 RPPD_GAP = 1.2
 STAGE_ORDER = [0, 7, 1, 6, 2, 5, 3, 4]
@@ -399,7 +399,7 @@ def ntap(drawing, x1, y1, x2, y2):
 def rail_of(kind, mos):
     if mos.kind == "pmos":
         return "VDD"
-    return "VSS" if kind == "tap" else "VTUNE"
+    return "VTUNE" if kind == "pair" else "VSS"
 
 
 def split(name, dev, unit=None):
@@ -483,8 +483,11 @@ class Vco:
                               self.mos(f"X{kind}{tap}P", FINGER_SMALL, swap=True)])
             return group
 
+        # Dummies are tied to VSS and VDD alone: Magic gives a device whose source and
+        # drain share a node that node's whole Metal1 area as junction, which on
+        # VTUNE would load the tune node with a junction that does not exist.
         def dummy():
-            return [[self.mos("XNA0", FINGER_RING, nets=["VTUNE", "VTUNE", "VTUNE", "VSS"]),
+            return [[self.mos("XNA0", FINGER_RING, nets=["VSS", "VSS", "VSS", "VSS"]),
                      self.mos("XPA0", FINGER_RING, nets=["VDD", "VDD", "VDD", "VDD"])]]
 
         columns = [("tap", tap_group("0")[::-1], None), ("dummy", dummy(), None)]
@@ -510,7 +513,7 @@ class Vco:
                 x += max(d.reach for d in devs) + COLUMN_GAP
             if kind == "pair":
                 pair_span[i] = (start, x - COLUMN_GAP)
-            if kind != "tap":
+            if kind == "pair":
                 ring_x += [start, x - COLUMN_GAP]
 
         # ring block, bottom up from the guard bar that it shares with the tune row
@@ -555,17 +558,20 @@ class Vco:
                     xs = x1 + (k * FEEDFORWARD_PIECES + piece + 0.5) * pitch - dev["params"]["w"] / 2
                     strips.append((xs, length, bottom, top, dev))
         pitch = strips[1][0] - strips[0][0]
-        tops = {}
+        joins = {}
         for xs, length, bottom, top, dev in strips:
             res = Resistor(drawing, dev["model"], dev["params"]["w"], length)
-            (bx, by), (tx, ty) = res.draw(drawing, xs, rhigh_bottom)
-            via_stack(drawing, bx, by)
-            lane = lanes.add(bx, SLOT["feedforward"], SLOT["ring"], bottom, fixed=True)
-            lane["stops"].append(by)
-            lane["channels"].append(ring)
-            ring.land(bx, bottom)
-            tops.setdefault(top, []).append((tx, ty))
-        for net, heads in tops.items():
+            heads = res.draw(drawing, xs, rhigh_bottom)
+            for net, (hx, hy) in zip((bottom, top), heads):
+                if net in dev["nets"][:2]:
+                    via_stack(drawing, hx, hy)
+                    lane = lanes.add(hx, SLOT["feedforward"], SLOT["ring"], net, fixed=True)
+                    lane["stops"].append(hy)
+                    lane["channels"].append(ring)
+                    ring.land(hx, net)
+                else:
+                    joins.setdefault(net, []).append((hx, hy))
+        for net, heads in joins.items():
             (xa, ya), (xb, yb) = heads
             drawing.box("m1", xa - 0.2, ya - 0.13, xb + 0.2, yb + 0.13)
         xs, length, _, _, dev = strips[0]
