@@ -24,7 +24,9 @@ inverter and the 90-degree tap circuit. A pair is the A inverter, the two
 latch NMOS and the B inverter, all in one orientation; the fold keeps every
 ring node within two pairs. Each feedforward rhigh is drawn as two series
 pieces above its own pair, joined at the top, so that both ends land on the
-ring channel through Metal3. Dummy rhigh pieces close the row at both ends.
+ring channel through Metal3. Dummy rhigh pieces
+close the row at both ends. The dummy inverters are tied to VSS (NMOS) and
+VDD (PMOS) alone.
 
 The rppd row holds the bleed leg (1 um wide) at the left and the R1/R2
 group (2.2 um wide) at the right, each between a dummy strip and a p+ bar.
@@ -40,7 +42,8 @@ nodes down. Ports are Metal2 pins at the frame (VIN, REF at the left;
 TRIM0 to TRIM3 at the right; PH0 left, PH90 right) and Metal1 pins on the
 VDD tie and the guard frame (VSS).
 
-Area: 150.6 um x 129.8 um = 19,540 um2, or 0.059 mm2 for the three cells.
+Area: 150.6 um x 129.8 um = 19,540 um2 inside the guard frame, or 0.059 mm2
+for the three cells.
 
 ### Failures met
 
@@ -88,6 +91,22 @@ and 6.3 fF between A7 and B7 alone. Cause: ring tracks at a 0.6 um pitch
 (0.3 um gaps), with complementary nodes on neighbouring tracks over some
 20 um. Fix: a 1.0 um pitch in the ring channel; the nodes now carry 12.5 to
 15.3 fF (mean 14.0 fF) and the largest pair coupling is 3.8 fF (A7 to B7).
+
+**Junction on VTUNE.** Symptom: the extracted netlist gave the NMOS dummy
+inverter (gate, drain and source on VTUNE) a source junction of 126 um2 and
+0.89 mm, some 0.2 pF from VTUNE to the substrate that the layout does not
+have. Cause: for a device whose source and drain share a node, Magic's
+netlist takes that node's whole Metal1 area and perimeter as the junction.
+Fix: the NMOS dummies are tied to VSS, where the same figures fall between
+VSS and the substrate; the PMOS dummies were on VDD already.
+
+**Feedforward in four pieces.** Symptom: folding each rhigh into four
+14.25 um pieces cut the area to 17,390 um2, but the extracted ring ran 1 %
+slower again (f_REF 12.86 MHz at ss_cold, under the plan's 13 MHz) and the
+bench took twice the CPU time at tt (460 s, 288 s of it in matrix
+factoring, against 236 s). Cause: the pieces at a 1.56 um pitch and their
+extra joins added coupling between ring nodes (1,055 capacitors against
+831). Fix: two pieces, as drawn.
 
 **Bench start.** Symptom: vco_beat measured no edge. Cause: from a plain
 operating point a schematic ring without mismatch sits on its symmetric
