@@ -104,7 +104,7 @@ VSS and the substrate; the PMOS dummies were on VDD already.
 14.25 um pieces cut the area to 17,390 um2, but the extracted ring ran 1 %
 slower again (f_REF 12.86 MHz at ss_cold, under the plan's 13 MHz) and the
 bench took twice the CPU time at tt (460 s, 288 s of it in matrix
-factoring, against 236 s). Cause: the pieces at a 1.56 um pitch and their
+factoring, against 226 s). Cause: the pieces at a 1.56 um pitch and their
 extra joins added coupling between ring nodes (1,055 capacitors against
 831). Fix: two pieces, as drawn.
 
@@ -123,3 +123,30 @@ edge, and their difference. Row beat_code1000 holds that beat to 1.6 to
 at ss_cold (1.33 to 2.65 MHz over codes 0 to 15), and keeping the untrimmed
 beat within 0.4 MHz of 2.0 MHz leaves 0.2 MHz of that reach for the 3-sigma
 P-N ring offset and some for the input common mode.
+
+| corner | f_main, schematic / extracted | f_REF, schematic / extracted | beat, schematic / extracted |
+|---|---|---|---|
+| tt | 24.560 / 24.266 MHz | 22.553 / 22.252 MHz | 2.007 / 2.014 MHz |
+| ss_cold | 15.290 / 14.998 MHz | 13.289 / 13.004 MHz | 2.001 / 1.994 MHz |
+| ff_hot | 37.255 / 37.133 MHz | 35.391 / 35.235 MHz | 1.863 / 1.897 MHz |
+
+The drawn cell runs 0.3 to 2.2 % slower than the schematic, and its beat
+moves by at most 0.034 MHz. The replica's f_REF at ss_cold falls to
+13.00 MHz on the extracted cell, on the plan's 13 MHz floor for the FDC
+edge rule with no margin left.
+
+On the extracted cell the bench costs 93, 86 and 140 CPU-seconds at tt,
+ss_cold and ff_hot with KLU. Under Sparse the same tt run took 226 s, 109 s
+of it factoring the matrix that the cell's 831 coupling capacitors fill in.
+KLU gave the same figures to 0.1 kHz.
+
+### Checks
+
+| check | result |
+|---|---|
+| signoff run signoff/vco.toml -j 2 | SIGNOFF PASS: lock, pex (1,121 fF of wiring), LVS (104 devices and 10 ports match), DRC (no violation; density and antenna rules not run), spec (beat_code1000 at three corners, extracted, no mismatch samples), faults; 4 min of wall time, 5.7 CPU-minutes |
+| planted fault ring_sources_to_ground | caught by LVS: VTUNE merged into VSS |
+| sizes changed in the schematics, no script edit (ring PMOS 14u/0.5u, one latch NMOS 2u, rhigh 70u, R1 MSB 95.3u, R2 LSB switch 50u, bleed 700u) | DRC clean, LVS match, cell 184.1 x 136.0 um |
+| inner probes on the extracted cell, v(x1.xr.a0), v(x1.vtune), v(x1.xt.r1a0) in .ic and .control | signoff rewrites them to the extracted names (x1.xr_a0) and the run resolves them |
+
+Signoff's area figure, 19,828 um2, counts the port pins outside the frame.
