@@ -144,7 +144,7 @@ class Drawing:
 # devices
 
 def fingers_for(width, longest):
-    # The kit's PCell draws no contacts on a finger that is no multiple of 10 nm.
+    # the kit's PCell draws no contacts on a finger that is no multiple of 10 nm
     nm = round(width * 1000)
     count = max(1, math.ceil(width / longest - 1e-9))
     while nm % count or (nm // count) % 10:
@@ -483,9 +483,9 @@ class Vco:
                               self.mos(f"X{kind}{tap}P", FINGER_SMALL, swap=True)])
             return group
 
-        # Dummies are tied to VSS and VDD alone: Magic gives a device whose source and
+        # dummies are tied to VSS and VDD alone: Magic gives a device whose source and
         # drain share a node that node's whole Metal1 area as junction, which on
-        # VTUNE would load the tune node with a junction that does not exist.
+        # VTUNE would load the tune node with a junction that does not exist
         def dummy():
             return [[self.mos("XNA0", FINGER_RING, nets=["VSS", "VSS", "VSS", "VSS"]),
                      self.mos("XPA0", FINGER_RING, nets=["VDD", "VDD", "VDD", "VDD"])]]
@@ -513,7 +513,6 @@ class Vco:
                 x += max(d.reach for d in devs) + COLUMN_GAP
             if kind == "pair":
                 pair_span[i] = (start, x - COLUMN_GAP)
-            if kind == "pair":
                 ring_x += [start, x - COLUMN_GAP]
 
         # ring block, bottom up from the guard bar that it shares with the tune row
