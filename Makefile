@@ -2,12 +2,13 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test converter converter-lowrail crossed ctrl clean
+.PHONY: all test converter converter-lowrail crossed ctrl layout clean
 
 all: test
 
 # every configuration in signoff/, whole; the verdict is each run's last line
-test:
+# signoff/vco.toml judges the GDS that layout draws, so it is drawn first
+test: layout
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the whole converter at the typical corner
@@ -24,6 +25,10 @@ crossed:
 
 ctrl:
 	bash benches/ctrl_rtl/run.sh
+
+# the vco cell's GDS, build/layout/vco.gds
+layout:
+	$(PYTHON_EXE) layout/vco.py
 
 clean:
 	rm -rf build
