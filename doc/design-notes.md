@@ -86,6 +86,39 @@ ring the same bench gives 57.5 / 56.6 / 56.4 dB over 10 Hz to 20 kHz,
 against the review's quasi-static check of 57.2 / 56.4 / 55.7 dB (ring
 devices only, 1/f only).
 
+## Layout of the vco cell
+
+layout/vco.py draws `vco` with klayout.db and the kit's PCells (`make
+layout`, build/layout/vco.gds), reading every device's kind and size from
+analog/ring_vco.sp and analog/tune_net.sp, so that a size change needs no
+edit of the script. Inside one p+ guard frame sit the ring block (VTUNE
+rail, the NMOS row with ring NMOS, latches and tap NMOS, the ring channel,
+the PMOS row in one n-well, the feedforward row) and the tune block (trim
+switches under their segments, the rppd row). The ring row holds the
+0-degree tap circuit, a dummy inverter, the eight stage pairs in the order
+0 7 1 6 2 5 3 4 (every ring node within two pairs), a dummy inverter and the
+90-degree tap circuit, all in one orientation. Long rppd resistors are cut
+into pieces of at most 60 um with R2's spread among R1's, with dummies and
+p+ bars at both ends. Area 150.6 um x 129.8 um, 0.059 mm2 for the three
+cells. doc/plots/vco_layout.png is drawn by layout/plot.py.
+
+signoff/vco.toml judges the drawn cell: DRC (no violation; density and
+antenna rules not run), LVS (104 devices and 10 ports match), C-only
+extraction (1121 fF of wiring), and its row beat_code1000, the beat of one
+cell at code 1000 against the replica's setting (1.6 to 2.4 MHz: the trim
+reaches about +/-0.65 MHz at ss_cold, and 0.4 MHz of it is left for the
+pair offset and the input common mode). Layout helper runs of `signoff run
+signoff/vco.toml`:
+
+| corner | f_main, schematic / extracted | f_REF, schematic / extracted | beat, schematic / extracted |
+|---|---|---|---|
+| tt | 24.560 / 24.266 MHz | 22.553 / 22.252 MHz | 2.007 / 2.014 MHz |
+| ss_cold | 15.290 / 14.998 MHz | 13.289 / 13.004 MHz | 2.001 / 1.994 MHz |
+| ff_hot | 37.255 / 37.133 MHz | 35.391 / 35.235 MHz | 1.863 / 1.897 MHz |
+
+On the extracted cell f_REF at ss_cold falls to 13.00 MHz, on the 13 MHz
+floor of the FDC edge rule, with no margin left.
+
 ## Crossed corners
 
 benches/crossed/crossed.toml runs each block's shortest bench once, outside
@@ -239,7 +272,27 @@ iterations an accepted point.
     SNR_pn fell to 55.5 / 56.0 / 54.5 dB with the start-up fix alone.
     Cause: the PMOS's df/dV_g rose by 24 to 60 %. Fix: failure 8, the
     doubled PMOS gate area.
-18. **A printed note voided the converter's figures.** Symptom: signoff
+18. **Layout: tap NMOS sources open.** Symptom: LVS put three source
+    strips on their own nets. Cause: the 0.15 um PCell's contact strip starts
+    20 nm inside the Activ, where the rail strip started. Fix: rail strips
+    overlap the device by 0.2 um.
+19. **Layout: bleed node shorted to VSS.** Symptom: LVS put one bleed rppd
+    end on VSS. Cause: a p+ bar ran through the switch row. Fix: the bars
+    stop above the channel.
+20. **Layout: DRC on contacts, vias and pins.** Symptom: 134 Cnt.b, 16 V1.a,
+    one V1.b, 8 Pin.f_M2 and 2 M2.d errors. Causes: guard bars placed
+    contacts where they cross the frame; drain stripes 0.13 um apart each
+    landed a via; rounding left a second guard bar; pins overhung their
+    tracks, and some tracks were under the least area. Fix: each in the
+    generator.
+21. **Layout: ring 5.5 % slow at tt.** Symptom: the extracted ring ran 5.5 %
+    slow. Cause: ring tracks 0.6 um apart put 15 to 20 fF of wiring on each
+    ring node. Fix: a 1.0 um pitch in the ring channel (12.5 to 15.3 fF).
+22. **Layout: spurious junction on VTUNE.** Symptom: a dummy NMOS with every
+    terminal on VTUNE was extracted with a 126 um2 junction (about 0.2 pF).
+    Cause: Magic gives a shorted device its node's whole Metal1 area. Fix:
+    NMOS dummies tied to VSS.
+23. **A printed note voided the converter's figures.** Symptom: signoff
     counted no value at tt. Cause: the bench had printed a note of a rerun.
     Fix: reruns go to reruns.txt in the run folder.
 
