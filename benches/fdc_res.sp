@@ -62,6 +62,9 @@ CWFD fdo 0 10f
 + v(x1.s)={dold*vdd} v(x1.sb)={dnew*vdd} v(x1.am1)={dold*vdd} v(x1.as1)={dnew*vdd}
 + v(x1.bm1)={dold*vdd} v(x1.bs1)={dnew*vdd} v(x1.cm1)={dold*vdd} v(x1.cs1)={dnew*vdd}
 
+* trtol 1 (default 7) keeps the step short across a hang; the latches never
+* reach an operating point without gmin stepping, so noopiter goes there
+* at once
 .options method=gear reltol=1e-4 trtol=1 noopiter
 
 .control
@@ -180,7 +183,8 @@ foreach dn 1 0
       tran 0.1n $tend 0 0.5n
     end
 
-    * sampler output: taken or not, last time in the band
+    * sampler output: taken or not, last time in the band; a run that ends
+    * with it still in the band counts its whole length
     let n = length(time)
     let idx = vector(n)
     let sv = v(x1.s)
@@ -200,9 +204,6 @@ foreach dn 1 0
         let lev = bhi
       end
       let res = time[k] + (time[k+1] - time[k])*(lev - v1)/(v2 - v1) - te
-    end
-    if (it gt 0) and (it le 40) and (time[n-1] ge (te + thigh + 4n))
-      let unresolved = 1
     end
 
     * flip-flop A after the falling clock edge: clock-to-Q
@@ -244,9 +245,6 @@ foreach dn 1 0
     if (it gt 0) and (it le 40)
       if res gt res_max
         let res_max = res
-      end
-      if unresolved
-        let res_max = 2*thigh
       end
       if taken
         let lo = mid

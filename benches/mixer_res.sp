@@ -90,6 +90,9 @@ CWQN qn 0 1f
 
 .endif
 
+* trtol 1 (default 7) keeps the step short across a hang; the latches never
+* reach an operating point without gmin stepping, so noopiter goes there
+* at once
 .options method=gear reltol=1e-4 trtol=1 noopiter
 
 
@@ -250,7 +253,8 @@ foreach dn 1 0
       tran 0.1n $tend 0 0.5n
     end
 
-    * stage A's output: taken or not, last time in the band, clock-to-Q
+    * stage A's output: taken or not, last time in the band (a run that ends
+    * with it still in the band counts its whole length), clock-to-Q
     let n = length(time)
     let idx = vector(n)
     let sb = v(x1.sb1)
@@ -318,9 +322,6 @@ foreach dn 1 0
     if (it gt 0) and (it le 40)
       if res gt res_max
         let res_max = res
-      end
-      if unresolved
-        let res_max = 2*tref
       end
       if taken
         let lo = mid
