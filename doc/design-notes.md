@@ -86,6 +86,35 @@ ring the same bench gives 57.5 / 56.6 / 56.4 dB over 10 Hz to 20 kHz,
 against the review's quasi-static check of 57.2 / 56.4 / 55.7 dB (ring
 devices only, 1/f only).
 
+## Sampler resolution
+
+mixer_res and fdc_res bisect a data edge onto the sampling edge (40 halvings,
+both edge directions) and print the resolution time against the time the
+next register leaves: for the mixer's stage A one replica period less stage
+B's setup (f_REF measured in the same deck from the replica cell, the clock
+and data driven through a copy of the tap restorer), for the StrongARM the
+clock high phase less flip-flop A's setup (the clock through the core's
+buffer, IN from a real dff_mix, FD into a level shifter). Runs of
+2026-12-20 (nominal by `signoff sim`, ten samples from signoff's own sample
+decks), margins in ns:
+
+| row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mixer_margin, nominal | 33.57 | 52.48 | 22.22 |
+| mixer_margin, least of 10 samples | 32.20 | 9.25 | 21.81 |
+| fdc_res_margin, nominal | 42.78 | 30.81 | 45.00 |
+| fdc_res_margin, least of 10 samples | 41.98 | -5.84 | 43.47 |
+
+fdc_res_margin misses at ss_cold in samples 1, 5 and 6 (-1.12, -5.84 and
+-0.91 ns): at the balance both latch pairs of saff sit in weak inversion
+(0.31 V on the NMOS gates), the regeneration time constant is near 2 ns, and
+40 halvings of a 16 ns bracket ask for 28 of them. The bisection also meets
+ngspice's integration floor after 15 to 25 halvings (a few fs from the
+balance at tt, some 0.3 ps at ss_cold), beyond which the printed time
+follows the numerics, so the figures are optimistic where the floor comes
+early. With reltol 1e-6 the nominal fdc search at ss_cold went all 40
+halvings and missed by about 0.4 ns.
+
 ## Layout of the vco cell
 
 layout/vco.py draws `vco` with klayout.db and the kit's PCells (`make
@@ -292,7 +321,13 @@ iterations an accepted point.
     terminal on VTUNE was extracted with a 126 um2 junction (about 0.2 pF).
     Cause: Magic gives a shorted device its node's whole Metal1 area. Fix:
     NMOS dummies tied to VSS.
-23. **A printed note voided the converter's figures.** Symptom: signoff
+23. **Resolution benches: measures printed as figures.** Symptom: signoff
+    read every .meas result as a figure. Fix: the measures write to
+    /dev/null; a failed one still voids the run.
+24. **Resolution benches: nodesets did not hold the latches.** Symptom: the
+    first stop fired at t = 0. Cause: the operating point put stage A's
+    slave in the other state. Fix: .ic on the slave nodes.
+25. **A printed note voided the converter's figures.** Symptom: signoff
     counted no value at tt. Cause: the bench had printed a note of a rerun.
     Fix: reruns go to reruns.txt in the run folder.
 
@@ -311,6 +346,9 @@ iterations an accepted point.
   power budget: the doubled PMOS adds some 20 % of node capacitance at a
   frequency that f_REF >= 13 MHz at ss_cold fixes. The power row (50 uW) is
   met.
+- fdc_res_margin misses at ss_cold in three of ten mismatch samples (worst
+  -5.84 ns): the StrongARM's regeneration in weak inversion (Sampler
+  resolution, above). Not yet mended.
 - The converter bench costs about 56 CPU-minutes a corner at tt, over the
   25 minutes of wall time a corner that the budget allows on a loaded
   machine (README, run times).
