@@ -1,22 +1,4 @@
 #!/usr/bin/env python3
-"""beat_mc bench: beat range over mismatch, after the controller's search.
-
-One run is one corner and one mismatch sample (signoff sets the seed; each ring
-takes its own seed from it, benches/trim.py). The replica runs once; the trim search mirrors cal_ctrl's rounded count and
-follows both branches near the threshold (benches/trim.py, DR4); then both
-halves run at both input extremes (-200 and +200 mV differential, through
-in_short) at every reachable code. Figures:
-beat_low_mhz     lowest beat of either half at either extreme, any reachable code
-beat_high_mhz    highest, likewise
-fdc_margin_ns    floor(f_REF / (2 f_BF,max)) / f_REF - 1.1 / f_CLK: how much
-                 longer than 1.1 clock periods the mixer output holds at the
-                 highest beat (DR4, DR10); negative breaks the FDC edge rule
-pair_offset_mhz  f_P - f_N at code 1000 and zero input, untrimmed (DR7)
-beat0_mhz        mean zero-input beat at the nominal code, codes_reachable
-drift_beat_low_mhz, drift_beat_high_mhz   at ff_hot only: the codes that the
-                 search reaches at 0.70 V and 0 C, held at 0.80 V and 70 C
-                 (second review, case 1)
-"""
 import math
 import sys
 from pathlib import Path

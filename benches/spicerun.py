@@ -1,14 +1,3 @@
-"""Running ngspice from gonbeat's command benches.
-
-signoff starts a command bench in the project's root with SIGNOFF_HEADER (the
-corner's models, temperature, seed and .params), SIGNOFF_NETLIST (the leaf
-cells, schematic or extracted) and SIGNOFF_DIR (this run's folder). A deck is
-built here from those two files, the parent blocks that the bench needs
-(vco, fdc, gonbeat_core, which are not cells) and the bench's own body, and
-ngspice runs it on one thread in its own folder. Any ngspice error, a missing
-output file or a failed .meas that the bench reads raises SimError, and the
-bench exits non-zero: a simulation that can't run is never a pass.
-"""
 import os
 import re
 import subprocess

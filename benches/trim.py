@@ -1,18 +1,3 @@
-"""The start-up trim search on transistors, as cal_ctrl makes it (DR4).
-
-Each deck holds one ring: the P or N half behind in_short, or the replica on
-VCM with TRIM 1000 and REF high. A mismatch sample gives each ring its own
-seed (ring_header), so the three rings are independent and the same ring
-draws the same devices in every deck of one run.
-
-The count that cal_ctrl forms over 16 cycles is 6.4 counts per MHz of beat
-per half (2 FDCs x 2 edges per beat period x 1.6 us), so
-    count = round(6.4 * (beat_P + beat_N)),
-12.8 counts per MHz of the mean beat. A count above THRESHOLD clears the trial
-bit (rtl/cal_ctrl.sv). Where a count lies within 2 counts of the threshold,
-the chip may decide either way, so the search follows both branches and
-returns every code that it can reach.
-"""
 import re
 from pathlib import Path
 

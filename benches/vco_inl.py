@@ -1,24 +1,4 @@
 #!/usr/bin/env python3
-"""vco_inl bench: differential V-to-f INL at the calibrated code (DR5, DR9).
-
-The trim search (benches/trim.py, nominal branch) picks the code; then the P
-ring, through in_short with CAL low and its gates at the corner's 1.2 V
-rail, runs at nine single-ended inputs VCM +/- {0, 25, 50, 75, 100} mV in
-one PWL run, and VCM once more at the end. One ring stands for both halves:
-f_diff(v) = f(VCM - v/2) - f(VCM + v/2) for v = -200 .. +200 mV in 50 mV
-steps. Figures:
-inl_pct      largest distance of f_diff from the straight line through its
-             end points, as a share of the span f_diff(+200) - f_diff(-200)
-repeat_ppm   the same point (VCM) at the start and the end of the run: its
-             frequency change in ppm (numerics, DR9)
-kvco_diff_mhz_per_v  the end-point slope of f_diff (for the model, issue 3)
-inl_lowrail_pct      at ss_cold only: the same with the switches' 1.2 V rail
-             at 1.08 V (second review, case 2: slow, cold and a low rail)
-Settling: each point holds 0.3 us (over 10 time constants of VTUNE, which is
-near 10 ns) before a 0.8 us window. DR9 asked for 5 ps maximum steps; at about
-2 ms a Newton iteration that is some 4 hours a corner, so the run uses 0.2 ns
-and repeat_ppm shows what the numerics give (see docs/design-notes.md).
-"""
 import sys
 from pathlib import Path
 
