@@ -111,7 +111,8 @@ Second review of the plan
      - moderate
      - pass switch sized for the 1.08 V rail
      - own row inl_lowrail (vco_inl at ss_cold); the converter at that rail
-       is the make target converter-lowrail, run outside CI
+       is the make target converter-lowrail, run outside CI (all its rows
+       met in the session run, design notes)
    * - 3
      - a threshold set without the step left the beat up to a whole step
        off centre

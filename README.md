@@ -48,7 +48,26 @@ shortest bench at the crossed corners of benches/crossed/crossed.toml).
 
 ## Bench run times
 
-RUN_TIMES
+CPU minutes a corner, one ngspice thread a run, measured in this
+project's session runs of 2026-12-20 with `time` around `signoff sim` (the
+machine was shared with other runs, which stretches CPU time by up to about
+1.5x). A later machine may have fewer cores: CI's wall time is about the
+sum of this table over the corners and samples, divided by the cores.
+
+| bench | tt | ss_cold | ff_hot | runs a CI run | note |
+|---|---|---|---|---|---|
+| converter | 61 | 98 | 72 | 3 | one calibration deck (9.6 us, about 20 CPU-minutes at tt) and five 3.56 us DC steps beside it; at ss_cold the steps ran twice (the rings' search predicted code 8, the controller found 9) |
+| beat_mc, one sample | not timed | 1.5 | not timed | 30 | ff_hot also runs the search at 0.70 V and 0 C |
+| vco_inl | not timed | not timed | 3.9 | 3 | ss_cold runs the 1.08 V rail case too |
+| vco_start | 1.7 | 1.0 | 3.8 | 3 | quasi-static supply rise |
+| ring_noise | 1.8 | 1.5 | 2.1 | 3, and 3 for its planted fault | 14 decks a corner |
+| mixer_res, one sample | 1.1 | 0.8 | 1.0 | 15 | |
+| fdc_res, one sample | 1.8 | 1.5 | 1.4 | 15 | |
+| ctrl_rtl | under 0.1 | - | - | 1 | RTL, no corners |
+| signoff/vco.toml, whole | 5.7 in all | | | 1 | DRC, LVS, extraction, beat row at three corners, layout fault |
+| crossed corners (`make crossed`) | 22 in all | | | not in CI | six corners, vco_start and beat_mc |
+
+CI_TIME
 
 ## Files
 

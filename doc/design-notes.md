@@ -223,6 +223,22 @@ includes. The calibration deck at tt (9.5 us, xtrtol 4, before the cap)
 took 19 CPU-minutes: 27020 accepted and 10914 rejected points, 7.5
 iterations an accepted point.
 
+## Converter at each corner
+
+Session runs of 2026-12-20 (`signoff sim signoff/gonbeat.toml converter
+--corner C`, schematic vco; the low-rail line is `make converter-lowrail`,
+ss_cold with the 1.2 V rail at 1.08 V):
+
+| corner | code | cal_cycles | beat0 P / N | counts at -200 .. +200 mV | least step | power | ERR |
+|---|---|---|---|---|---|---|---|
+| tt | 1000 | 80 | 1.999 / 1.999 MHz | -19 -9 0 9 19 | 9 | 43.2 uW | 0 |
+| ss_cold | 1001 | 80 | 2.219 / 2.219 MHz | -17 -8 0 8 17 | 8 | 26.3 uW | 0 |
+| ff_hot | 1000 | 80 | 1.833 / 1.833 MHz | -20 -10 0 10 20 | 10 | 70.0 uW | 0 |
+| ss_cold, 1.08 V rail | 1001 | 80 | 2.133 / 2.133 MHz | -17 -9 0 9 17 | 8 | 26.2 uW | 0 |
+
+Power is judged at tt only. Both halves read the same beat because the
+nominal corners have no mismatch.
+
 ## Failures and fixes
 
 1. **Tap inverter could not take the ring's swing.** Symptom: the tap never
