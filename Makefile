@@ -21,7 +21,7 @@ converter-lowrail:
 
 # each block's shortest bench at the crossed corners, outside CI
 crossed:
-	$(SIGNOFF) sim benches/crossed/crossed.toml vco_start beat_mc --out build/crossed
+	$(SIGNOFF) sim benches/crossed/crossed.toml vco_start beat_mc mixer_res fdc_res --out build/crossed
 
 ctrl:
 	bash benches/ctrl_rtl/run.sh

@@ -169,7 +169,9 @@ weakens the switches. Run of 2026-12-20 (`make crossed`, schematic ring):
 
 Every figure holds its row. The passives against the transistors move the
 nominal code furthest (4 at ss MOS with fast passives), inside the trim's
-reach.
+reach. The samplers at the same corners (`signoff sim` of mixer_res and
+fdc_res, nominal): mixer margin 28.3 ns (ff MOS, wcs passives) to 50.4 ns,
+fdc_res margin 30.4 ns (ss, 0.70 V, 70 C) to 46.1 ns, every one met.
 
 ## Wire load estimates
 
