@@ -9,7 +9,6 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
-import trim  # noqa: E402
 
 T_CLK, T_EDGE0, T_RELEASE = 100e-9, 50e-9, 230e-9
 SETTLE, COUNTED, WINDOW = 3, 32, 10
@@ -155,17 +154,16 @@ def code_at_done(folder, process):
     """The code that the controller wrote at DONE, or None if the deck ended
     without writing it."""
     path = folder / "done.txt"
-    while process.poll() is None and not path.exists():
+    while process.poll() is None and not (path.exists() and path.read_text().strip()):
         time.sleep(5)
-    time.sleep(1)
-    return int(path.read_text().split()[0]) if path.exists() else None
+    return int(path.read_text().split()[0]) if path.exists() and path.read_text().strip() else None
 
 
-def step_decks(code, header, tag=""):
+def step_decks(code, header):
     bits = {f"b{b}": (code >> b) & 1 for b in range(4)}
-    return {step_name(mv) + tag: (spicerun.deck(f"converter step {mv} mV, code {code}",
-                                                body("converter_step.sp", {"sdc": mv / 1000, **bits}),
-                                                parents=PARENTS, header=header), analyse_step)
+    return {step_name(mv): (spicerun.deck(f"converter step {mv} mV, code {code}",
+                                          body("converter_step.sp", {"sdc": mv / 1000, **bits}),
+                                          parents=PARENTS, header=header), analyse_step)
             for mv in STEPS_MV}
 
 
@@ -178,34 +176,23 @@ def main():
         params["vddd"] = corner["vddd"]
     header = spicerun.header(out, **params)
 
-    # The DC steps start at once at the code that the controller's search
-    # gives on the rings alone, so that they run beside the calibration. The
-    # co-simulated controller writes its code at DONE; where it differs, the
-    # steps start again at once at that code.
+    # The co-simulated controller writes its code at DONE, and the DC steps
+    # start then at that code, beside the rest of the calibration deck.
     cal_text = spicerun.deck("converter calibration", body("converter.sp", {}), parents=PARENTS, header=header)
     started = {"cal": spicerun.start(out, "cal", cal_text)}
     try:
-        rings = trim.Rings(out / "search", vhi=corner["vddd"])
-        f_ref, table, _, _ = trim.search(rings)
-        guess = trim.nominal(rings, f_ref, table)
-        decks = step_decks(guess, header)
-        started.update({name: spicerun.start(out, name, text) for name, (text, _) in decks.items()})
         code = code_at_done(*started["cal"])
     except BaseException:
-        for _, process in started.values():
-            process.kill()
+        started["cal"][1].kill()
         raise
-    if code is not None and code != guess:
-        with open(out / "reruns.txt", "a") as log:
-            log.write(f"steps: the rings' search gave code {guess}, the controller {code}; steps again at {code}\n")
-        for name in decks:
-            started.pop(name)[1].kill()
-        decks = step_decks(code, header, "_held")
-    results = run_all(out, {"cal": (cal_text, analyse_cal), **decks}, corner, started)
-    cal = results.pop("cal")
-    steps = {name.removesuffix("_held"): value for name, value in results.items()}
-    if cal["code"] != (guess if code is None else code):
-        raise spicerun.SimError(f"the steps ran at code {guess if code is None else code}, the calibration ended at {cal['code']}")
+    if code is None:
+        cal = run_all(out, {"cal": (cal_text, analyse_cal)}, corner, started)["cal"]
+        steps = run_all(out, step_decks(cal["code"], header), corner)
+    else:
+        steps = run_all(out, {"cal": (cal_text, analyse_cal), **step_decks(code, header)}, corner, started)
+        cal = steps.pop("cal")
+        if cal["code"] != code:
+            raise spicerun.SimError(f"the controller wrote code {code} at DONE, the calibration ended at {cal['code']}")
     counts = [steps[step_name(mv)]["count"] for mv in STEPS_MV]
     zero = steps[step_name(0)]
 

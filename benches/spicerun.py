@@ -7,6 +7,9 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 PARENTS = {"vco": "analog/vco.sp", "fdc": "analog/fdc.sp", "gonbeat_core": "analog/gonbeat_core.sp"}
 ERRORS = re.compile(r"^(error|.*fatal|.*timestep too small|.*singular matrix|.*aborted)", re.I | re.M)
+# an operating point that gmin stepping carried past a singular first iterate
+RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n\s*\nNote: Starting dynamic gmin stepping\n"
+                       r"Note: Dynamic gmin stepping completed$", re.M)
 
 
 class SimError(RuntimeError):
@@ -78,7 +81,7 @@ def finish(folder, process, name, outputs=()):
     """Wait for a run; raise SimError on an error exit, an ngspice error or a missing output."""
     code = process.wait()
     log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-    found = ERRORS.search(log)
+    found = ERRORS.search(RECOVERED.sub("", log))
     if code != 0 or found:
         raise SimError(f"{name}: ngspice exit {code}: {found.group(0) if found else log[-400:]}")
     for out in outputs:

@@ -26,7 +26,49 @@ with VINP - VINN.
 
 ## Results
 
-RESULTS_TABLE
+Worst figure of each row over its corners and mismatch samples, from this
+session's CI run (`bash .ci/run` on a clean clone of commit eb8c9fd,
+2026-12-20 from 10:15; the figures are the run's own values and its bench
+logs). Every transistor figure is from the schematic: the vco cell is drawn
+and extracted, but the converter's benches do not yet use its extracted
+netlist (signoff/pending). That run ended SIGNOFF FAIL, on one thing fixed
+since: two of its 30 beat_mc runs (ss_cold sample 9, and the cold search of
+ff_hot sample 8) stopped on a recovered operating-point warning that the
+bench read as an error, so their rows had no value. The figures of those
+rows below are over the other runs.
+
+| row | limit | tt | ss_cold | ff_hot | state |
+|---|---|---|---|---|---|
+| sndr (model) | >= 54 dB | - | - | - | pending: model not built |
+| sndr_60, sndr_40k (stretch) | >= 60 dB; >= 54 dB over 40 kHz | - | - | - | not built |
+| cal_cycles | <= 100 cycles | 80 | 80 | 80 | met |
+| beat0_p, beat0_n | 1.5 to 2.5 MHz | 1.999 / 1.999 | 2.219 / 2.219 | 1.833 / 1.833 | met |
+| counts_rise (least step) | >= 1 count | 9 | 8 | 10 | met |
+| beat_low (10 samples) | >= 0.5 MHz | 1.062 | 1.171 (9 samples) | 0.955 | met in the runs that ended |
+| beat_high (10 samples) | <= 3.5 MHz | 2.950 | 2.918 (9 samples) | 3.005 | met in the runs that ended |
+| inl | <= 0.1 % | 0.0093 | 0.0016 | 0.0349 | met on the schematic vco |
+| power | <= 50 uW | 43.2 | - | - | met (tt only) |
+| kvco_model | <= 5 % | - | - | - | pending: model not built |
+| start_ic | <= 1 us | 0.112 | 0.231 | 0.081 | met |
+| start_ramp | <= 1 us | 0.112 | 0.231 | 0.108 | met |
+| ctrl_rtl | 0 failures | 0 of 91 cases (one listed miss) | - | - | met |
+| ctrl_reset | 0 unknowns | 0 | - | - | met |
+| flow_violations, slack_slow, slack_fast | 0; >= 0 ns | - | - | - | pending: flow not built |
+| own: cal_err | 0 | 0 | 0 | 0 | met |
+| own: fdc_margin (10 samples) | >= 0 ns | 22.8 | 40.3 (9 samples) | 31.3 | met in the runs that ended |
+| own: drift_beat_low / high (10 samples) | 0.5 to 3.5 MHz | - | - | 0.627 / 2.708 (9 samples) | met in the runs that ended |
+| own: inl_lowrail | <= 0.1 % | - | 0.0286 | - | met |
+| own: repeat | <= 2 ppm | 0.0001 | 0.25 | 0 | met |
+| own: snr_pn (estimate) | >= 57 dB | 58.3 | 58.8 | 57.3 | met |
+| own: ring_fom (stretch, estimate) | >= 160.5 dB | - | - | 162.9 | met |
+| own: mixer_margin (5 samples) | >= 0 ns | 35.3 | 11.7 | 24.5 | met |
+| own: fdc_res_margin (5 samples) | >= 0 ns | 42.0 | -5.84 | 43.6 | pending: StrongARM at ss_cold |
+| vco.toml: beat_code1000 (extracted vco) | 1.6 to 2.4 MHz | 2.014 | 1.994 | 1.897 | met |
+
+The drawn vco (signoff/vco.toml, same CI run): DRC clean, LVS match (104
+devices, 10 ports), 19,540 um2. Untrimmed P-N ring offset (beat_mc, the
+same runs): -0.074 to +0.049 MHz at tt, -0.039 to +0.048 at ss_cold, -0.127
+to +0.046 at ff_hot.
 
 ## Set-up and the two commands
 
@@ -67,7 +109,13 @@ sum of this table over the corners and samples, divided by the cores.
 | signoff/vco.toml, whole | 5.7 in all | | | 1 | DRC, LVS, extraction, beat row at three corners, layout fault |
 | crossed corners (`make crossed`) | 22 in all | | | not in CI | six corners, vco_start and beat_mc |
 
-CI_TIME
+This session's CI run (commit eb8c9fd) took 64 minutes of wall time and 446
+CPU-minutes on 8 cores, over the project's budget of 60 minutes (aim 30).
+In that commit the converter started its DC steps at a code predicted by a
+search on the rings alone; the prediction missed at tt and ss_cold, and ten
+step decks (some 100 CPU-minutes) were run for nothing. The steps now start
+when the co-simulated controller writes its code at DONE. Two runs outside
+CI shared the machine for part of that time.
 
 ## Files
 
