@@ -195,9 +195,12 @@ takes its wiring from its extracted layout once drawn.
 
 The converter bench runs one calibration deck a corner (reset, the search
 with cal_ctrl in Icarus through d_cosim, then ten cycles with the code held
-for beat0 and power) and then the five DC steps side by side, each its own
-deck held at the code that the calibration found, started from a
-differential .ic with three settle cycles.
+for beat0 and power). The controller's wrapper writes the code at DONE, and
+the five DC steps start then, side by side, each its own deck held at that
+code and started from a differential .ic with three settle cycles. A
+prediction of the code from the rings alone, to start the steps at once,
+missed at tt and ss_cold in the CI run of commit eb8c9fd (a count near the
+threshold) and wasted ten step decks, so the bench no longer predicts.
 
 Profile of the first cut at tt (0.6 us, one thread): 31 % of the time points
 rejected, 7 to 10 Newton iterations a point, 88 % of the time in device
