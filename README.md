@@ -98,7 +98,7 @@ sum of this table over the corners and samples, divided by the cores.
 
 | bench | tt | ss_cold | ff_hot | runs a CI run | note |
 |---|---|---|---|---|---|
-| converter | 61 | 98 | 72 | 3 | one calibration deck (9.6 us, about 20 CPU-minutes at tt) and five 3.56 us DC steps beside it; at ss_cold the steps ran twice (the rings' search predicted code 8, the controller found 9) |
+| converter | 62 | 98 | 72 | 3 | one calibration deck (9.6 us, about 20 CPU-minutes at tt) and five 3.56 us DC steps that start at DONE (tt: 27 minutes of wall time, final commit); the ss_cold and ff_hot figures are from the earlier flow, in which the steps ran at a predicted code, twice at ss_cold |
 | beat_mc, one sample | not timed | 1.5 | not timed | 30 | ff_hot also runs the search at 0.70 V and 0 C |
 | vco_inl | not timed | not timed | 3.9 | 3 | ss_cold runs the 1.08 V rail case too |
 | vco_start | 1.7 | 1.0 | 3.8 | 3 | quasi-static supply rise |
