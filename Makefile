@@ -2,13 +2,14 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test converter converter-lowrail crossed ctrl layout clean
+.PHONY: all test converter converter-lowrail crossed ctrl layout reduced clean
 
 all: test
 
 # every configuration in signoff/, whole; the verdict is each run's last line
-# signoff/vco.toml judges the GDS that layout draws, so it is drawn first
-test: layout
+# both judge the GDS that layout draws, and gonbeat's benches simulate its
+# reduced extraction, so these come first
+test: layout reduced
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the whole converter at the typical corner
@@ -29,6 +30,12 @@ ctrl:
 # the vco cell's GDS, build/layout/vco.gds
 layout:
 	$(PYTHON_EXE) layout/vco.py
+
+# Magic's extraction of the vco with its fingers merged, which gonbeat's
+# benches simulate
+reduced: layout
+	$(SIGNOFF) extract signoff/vco.toml vco
+	python3 layout/reduce.py build/extracted/vco.spice build/layout/vco_reduced.spice
 
 clean:
 	rm -rf build

@@ -16,10 +16,10 @@ STEPS_MV = (-200, -100, 0, 100, 200)
 CAL_NAMES = ("clk", "done", "err", "cal", "trim0", "trim1", "trim2", "trim3",
              "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
 STEP_NAMES = ("clk", "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
-RETRY = ("method=gear reltol=1e-3 rshunt=1e9 xtrtol=2 trtol=2",
-         "method=gear reltol=1e-4 rshunt=1e9 xtrtol=1 trtol=1")
+RETRY = ("method=gear reltol=1e-3 rshunt=1e9 xtrtol=2 trtol=2 klu",
+         "method=gear reltol=1e-4 rshunt=1e9 xtrtol=1 trtol=1 klu")
 HERE = Path(__file__).resolve().parent
-PARENTS = ("vco", "fdc", "gonbeat_core")
+PARENTS = ("fdc", "gonbeat_core")
 
 
 def crossings(t, v, level):

@@ -40,7 +40,7 @@ XDCA cals   cal   vddd 0 drv12
 * XSPICE cuts trtol to 1, which triples the time points. Steps are capped
 * at 0.25 ns: longer ones cost 10 to 15 Newton iterations a point and ended
 * decks on Newton failures; capped, a point takes about 5.
-.options method=gear reltol=1e-3 rshunt=1e9 xtrtol=4
+.options method=gear reltol=1e-3 rshunt=1e9 xtrtol=4 klu
 
 .control
 shell iverilog -g2012 -o cal_ctrl_cosim.vvp -s cal_ctrl_cosim $ROOT/benches/cal_ctrl_cosim.sv $ROOT/rtl/cal_ctrl.sv

@@ -32,8 +32,8 @@ XCORE vinp vinn vcm clk cal trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 vdd vddd 0 g
 .ic v(xcore.xvn.xr.a0)={vdd} v(xcore.xvn.xr.b0)=0
 .ic v(xcore.xvr.xr.a0)={vdd} v(xcore.xvr.xr.b0)=0
 
-* steps capped at 0.25 ns, as in the calibration deck
-.options method=gear reltol=1e-3 rshunt=1e9
+* steps capped at 0.25 ns and klu, as in the calibration deck
+.options method=gear reltol=1e-3 rshunt=1e9 klu
 
 .control
 save clk fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn

@@ -1,7 +1,4 @@
 mixer_res: dff_mix stage A resolving a sample balanced on the replica clock edge
-.include analog/tune_net.sp
-.include analog/ring_vco.sp
-.include analog/vco.sp
 .include analog/dff_mix.sp
 .include analog/saff.sp
 
@@ -92,8 +89,9 @@ CWQN qn 0 1f
 
 * trtol 1 (default 7) keeps the step short across a hang; the latches never
 * reach an operating point without gmin stepping, so noopiter goes there
-* at once
-.options method=gear reltol=1e-4 trtol=1 noopiter
+* at once; klu, as the extracted vco's coupling capacitors fill in Sparse's
+* factors
+.options method=gear reltol=1e-4 trtol=1 noopiter klu
 
 
 .control

@@ -22,10 +22,12 @@ BOLTZMANN = 1.380649e-23
 MOS = ("pmos", "nmos", "latch")
 
 # transient: one vco a deck, trapezoidal with tight tolerances; gear at
-# reltol 1e-4 is some 400 ppm off in frequency, more than the effects measured
+# reltol 1e-4 is some 400 ppm off in frequency, more than the effects
+# measured. KLU for the extracted vco's coupling capacitors (the .noise deck
+# keeps Sparse: KLU breaks .noise)
 SETTLE, REF_STOP, PERIODS, TMAX = 0.15e-6, 0.85e-6, 10, 0.2e-9
-OPTIONS = "method=trap reltol=1e-5"
-JOBS = 2
+OPTIONS = "method=trap reltol=1e-5 klu"
+JOBS = 3
 
 NOISE_POINTS = 10
 NOISE_STOP = 100e6
@@ -88,29 +90,50 @@ class Target:
         return len(nets) == 4 and nets[1] == self.gate and {nets[0], nets[2]} == {self.drain, self.source}
 
 
-PMOS_A = Target("pmos_a", "sg13_lv_pmos", "A2", "A3", "VDD")
-NMOS_A = Target("nmos_a", "sg13_lv_nmos", "A2", "A3", "VTUNE")
-LATCH_A = Target("latch_a", "sg13_lv_nmos", "B2", "A2", "VTUNE")
-RFF_A = Target("rff_a", "rhigh", None, "A2", "B3")
-PMOS_B = Target("pmos_b", "sg13_lv_pmos", "B2", "B3", "VDD")
-NMOS_B = Target("nmos_b", "sg13_lv_nmos", "B2", "B3", "VTUNE")
-LATCH_B = Target("latch_b", "sg13_lv_nmos", "A2", "B2", "VTUNE")
+RING = [f"A{i}" for i in range(8)] + [f"B{i}" for i in range(8)]
+
+
+def ring_devices(kind):
+    """The 16 devices of one kind, one a ring node: each node's PMOS and
+    NMOS drive the next node, its latch holds it against the other half."""
+    out = []
+    for k, node in enumerate(RING):
+        after, other = RING[(k + 1) % 16], RING[(k + 8) % 16]
+        if kind == "pmos":
+            out.append(Target(f"pmos_{node.lower()}", "sg13_lv_pmos", node, after, "VDD"))
+        elif kind == "nmos":
+            out.append(Target(f"nmos_{node.lower()}", "sg13_lv_nmos", node, after, "VTUNE"))
+        else:
+            out.append(Target(f"latch_{node.lower()}", "sg13_lv_nmos", other, node, "VTUNE"))
+    return out
+
+
+DEVICES = {kind: ring_devices(kind) for kind in MOS}
+PMOS_A, NMOS_A, LATCH_A = (DEVICES[kind][2] for kind in MOS)
+RFF_A = Target("rff_a2", "rhigh", None, "A2", "B3")
 
 
 class Cells:
     """The cells as signoff hands them over, with the vco that holds them."""
 
     def __init__(self):
-        self.table = subckts(Path(spicerun.env("SIGNOFF_NETLIST")).read_text())
-        self.parents = ()
-        if "vco" not in self.table:
-            self.parents = ("vco",)
-            self.table.update(subckts((spicerun.ROOT / spicerun.PARENTS["vco"]).read_text()))
+        netlist = spicerun.env("SIGNOFF_NETLIST")
+        self.table = subckts(Path(netlist).read_text())
+        self.flat = spicerun.flat_vco(netlist)
         # a drawn vco is one flat cell: the tune network's own noise then
         # comes from its schematic
         self.tune_text = ""
         if "tune_net" not in self.table:
             self.tune_text = (spicerun.ROOT / "analog/tune_net.sp").read_text()
+
+    def local(self, target):
+        """The target with its ring nets as a flat vco names them."""
+        if not self.flat:
+            return target
+        rename = {n: n if n in ("vdd", "vss", "vtune") else f"xr_{n}" for n in
+                  (target.gate, target.drain, target.source) if n}
+        return Target(target.label, target.model, rename.get(target.gate), rename[target.drain],
+                      rename[target.source])
 
     def children(self, name):
         for line in self.table[name][1:-1]:
@@ -119,10 +142,36 @@ class Cells:
                 if model in self.table:
                     yield line.split()[0].lower(), model
 
+    def chain(self, target, name):
+        """The lines of a resistor drawn as pieces in series, from its drain
+        end to its source end through nets that nothing else reaches."""
+        pieces = [line for line in self.table[name][1:-1]
+                  if line[0].lower() in "xr" and nets_model(line, self.table)[1] == target.model]
+        ends = {}
+        for line in pieces:
+            for net in nets_model(line, self.table)[0][:2]:
+                ends.setdefault(net, []).append(line)
+        inner = {net for net, lines in ends.items() if len(lines) == 2 and net.startswith("net_")}
+        for first in ends.get(target.drain, []):
+            found, net, line = [first], target.drain, first
+            while True:
+                a, b = nets_model(line, self.table)[0][:2]
+                net = b if a == net else a
+                if net == target.source:
+                    return found
+                if net not in inner:
+                    break
+                line = next(x for x in ends[net] if x is not line)
+                found.append(line)
+        return []
+
     def find(self, target, name="vco", path=()):
         """(subcircuit, instance path from the vco, matching lines)."""
+        target = self.local(target)
         hits = [line for line in self.table[name][1:-1]
                 if line[0].lower() in "xmr" and target.matches(*nets_model(line, self.table))]
+        if not hits and target.gate is None and self.flat:
+            hits = self.chain(target, name)
         if hits:
             return name, path, hits
         for instance, model in self.children(name):
@@ -138,6 +187,7 @@ class Cells:
         every line that matches, each finger of an extracted device, takes
         its gate (or a resistor its far end) behind one DC source of dv."""
         home, path, hits = self.find(target)
+        target = self.local(target)
         chain = ["vco"]
         for step in path:
             chain.append(dict(self.children(chain[-1]))[step])
@@ -154,8 +204,11 @@ class Cells:
                 elif level < len(path) and head == path[level]:
                     words = [f"{w}_{tag}" if w.lower() == chain[level + 1] else w for w in words]
                 elif name == home and line in hits:
-                    k = 2 if target.gate else 1 + [w.lower() for w in words[1:3]].index(net)
-                    words[k] = f"{net}_dv"
+                    ends = [w.lower() for w in words[1:3]]
+                    if target.gate:
+                        words[2] = f"{net}_dv"
+                    elif net in ends:
+                        words[1 + ends.index(net)] = f"{net}_dv"
                 out.append(" ".join(words))
                 if head == ".subckt" and name == home:
                     out.append(f"VDV_{tag} {net}_dv {net} dc {dv:.6g}")
@@ -163,18 +216,18 @@ class Cells:
 
 
 def runs():
-    """(tag, perturbed device, dv, VIN) of every ring deck."""
+    """(tag, perturbed device, dv, VIN) of every ring deck: each device one
+    way, and the A2 devices the other way too for the curvature."""
     out = [("ref", None, 0.0, VCM), ("zero", PMOS_A, 0.0, VCM),
-           ("vin_low", None, 0.0, VIN_LOW), ("vin_high", None, 0.0, VIN_HIGH)]
-    for target in (PMOS_A, NMOS_A, LATCH_A):
-        out += [(f"{target.label}_up", target, DV, VCM), (f"{target.label}_down", target, -DV, VCM)]
-    for target in (RFF_A, PMOS_B, NMOS_B, LATCH_B):
-        out.append((f"{target.label}_up", target, DV, VCM))
+           ("vin_low", None, 0.0, VIN_LOW), ("vin_high", None, 0.0, VIN_HIGH), (f"{RFF_A.label}_up", RFF_A, DV, VCM)]
+    for kind in MOS:
+        out += [(f"{target.label}_up", target, DV, VCM) for target in DEVICES[kind]]
+        out.append((f"{kind}_a2_down", DEVICES[kind][2], -DV, VCM))
     return out
 
 
 def ring_deck(cells, tag, target, dv, vin, stop):
-    inner = ".".join(("xv",) + cells.find(PMOS_A)[1])
+    inner = "xv.xr"
     body = ["VDD vdd 0 {vdd}", "VHI hi 0 {vddd}", f"VIN vin 0 {vin}"]
     name = "vco"
     if target is not None:
@@ -188,7 +241,7 @@ def ring_deck(cells, tag, target, dv, vin, stop):
              f".ic v({inner}.{high})={{vdd}} v({inner}.{low})=0", f".options {OPTIONS}",
              ".control", "save " + " ".join(saves), f"tran 0.1n {stop:.6g} 0 {TMAX:.6g}",
              "wrdata ring.txt " + " ".join(saves), "rusage all", ".endc"]
-    return spicerun.deck(f"ring_noise: vco {tag}", "\n".join(body), parents=cells.parents)
+    return spicerun.deck(f"ring_noise: vco {tag}", "\n".join(body))
 
 
 def run_decks(folder, decks):
@@ -245,12 +298,15 @@ def device_lines(cells, target, tag, nodes):
     source, bulk}; the bulk follows the ring's supply nets."""
     supply = {"vdd": "vdd", "vss": "0", "vtune": nodes["source"]}
     out = []
-    for k, line in enumerate(cells.find(target)[2]):
+    hits = cells.find(target)[2]
+    target = cells.local(target)
+    for k, line in enumerate(hits):
         words = line.split()
         nets, model = nets_model(line, cells.table)
         params = [w for w in words if "=" in w]
         if target.gate is None:
-            ends = [nodes["drain"] if n == target.drain else nodes["source"] for n in nets[:2]]
+            named = {target.drain: nodes["drain"], target.source: nodes["source"]}
+            ends = [named.get(n, f"{tag}_{n}") for n in nets[:2]]
             out.append(" ".join([f"X{tag}{k}"] + ends + [supply.get(nets[2], "0"), model] + params))
         else:
             ends = (nodes["drain"], nodes["source"])
@@ -343,10 +399,17 @@ def sensitivities(cells, folder, vdd):
             "power": -vdd * float(np.mean(supply[t >= start])),
             "gain": (f["vin_low"] - f["vin_high"]) / (VIN_HIGH - VIN_LOW),
             "zero_ppm": (f["zero"] - f0) / f0 * 1e6, "late_ppm": (late - f0) / f0 * 1e6}
-    ring["slope"] = {k: (f[f"{k}_a_up"] - f[f"{k}_a_down"]) / (2 * DV) for k in MOS}
-    ring["slope"]["rff"] = (f["rff_a_up"] - f0) / DV
-    ring["symmetry"] = {k: ((f[f"{k}_b_up"] - f0) / (f[f"{k}_a_up"] - f0) - 1) * 100 for k in MOS}
-    smallest = min(abs(f[f"{k}_a_{s}"] - f0) / f0 * 1e6 for k in MOS for s in ("up", "down"))
+    # every device's one-sided slope, scaled by the A2 device's central
+    # difference over its one-sided one
+    ring["slopes"] = {}
+    for k in MOS:
+        one_sided = np.array([(f[f"{d.label}_up"] - f0) / DV for d in DEVICES[k]])
+        central = (f[f"{k}_a2_up"] - f[f"{k}_a2_down"]) / (2 * DV)
+        ring["slopes"][k] = one_sided * central / one_sided[2]
+    ring["slope"] = {k: float(np.sign(np.mean(s)) * np.sqrt(np.mean(s ** 2))) for k, s in ring["slopes"].items()}
+    ring["slope"]["rff"] = (f[f"{RFF_A.label}_up"] - f0) / DV
+    ring["spread"] = {k: float(np.ptp(s) / abs(np.mean(s)) * 100) for k, s in ring["slopes"].items()}
+    smallest = min(abs(f[f"{d.label}_up"] - f0) / f0 * 1e6 for k in MOS for d in DEVICES[k])
     if max(abs(ring["zero_ppm"]), abs(ring["late_ppm"])) > smallest / 10:
         raise spicerun.SimError(f"numerics: zero-volt run {ring['zero_ppm']:.3g} ppm, late window "
                                 f"{ring['late_ppm']:.3g} ppm, against a smallest effect of {smallest:.3g} ppm")
@@ -359,8 +422,8 @@ def spectra(cells, folder, vdd, temp, vtune):
     noise = {"current": float(np.loadtxt(path / "op.txt").reshape(-1)[1])}
     noise["f"], noise["vin"] = spectrum(path, "svin.txt")
     for kind in MOS:
-        noise[f"vg_{kind}"] = spectrum(path, f"svg_{kind}_a.txt")[1]
-        noise[f"id_{kind}"] = spectrum(path, f"sid_{kind}_a.txt")[1]
+        noise[f"vg_{kind}"] = spectrum(path, f"svg_{kind}_a2.txt")[1]
+        noise[f"id_{kind}"] = spectrum(path, f"sid_{kind}_a2.txt")[1]
     noise["rff"] = spectrum(path, "svr_rff.txt")[1]
 
     # the rppd thermal noise must reach .noise: the tune network's noise at
@@ -378,9 +441,10 @@ def budget(ring, noise):
     """One ring's S_f by part, the in-band SNR of both rings and the fit."""
     fn, slope, gain = noise["f"], ring["slope"], ring["gain"]
 
-    # flicker, quasi-static: 16 copies of each device, the tune network via K
-    parts = {k: NODES * slope[k] ** 2 * np.clip(noise[f"vg_{k}"] - white_floor(fn, noise[f"vg_{k}"]), 0, None)
-             for k in MOS}
+    # flicker, quasi-static: each of the 16 devices of a kind by its own
+    # slope, the A2 device's spectrum for all; the tune network via K
+    parts = {k: float(np.sum(ring["slopes"][k] ** 2))
+             * np.clip(noise[f"vg_{k}"] - white_floor(fn, noise[f"vg_{k}"]), 0, None) for k in MOS}
     parts["rff"] = NODES * slope["rff"] ** 2 * noise["rff"]
     parts["tune"] = gain ** 2 * noise["vin"]
 
@@ -422,14 +486,15 @@ def main():
     fn = noise["f"]
 
     print(f"ring_noise at {corner['name']}: one main ring at code 1000 and VIN {VCM} V, VTUNE {ring['vtune']:.4f} V, "
-          f"ring current {noise['current'] * 1e6:.3f} uA; one device of each kind stands for its 16 copies")
+          f"ring current {noise['current'] * 1e6:.3f} uA; each ring device by its own slope (rms printed), "
+          "the A2 device's spectrum for its kind")
     print(f"f0_mhz = {ring['f0'] / 1e6:.4f}")
     print(f"p_vco_uw = {ring['power'] * 1e6:.3f}")
     print(f"kvco_mhz_per_v = {ring['gain'] / 1e6:.4f}")
     for kind in MOS + ("rff",):
         print(f"dfdv_{kind}_mhz_per_v = {ring['slope'][kind] / 1e6:.4f}")
     for kind in MOS:
-        print(f"symmetry_{kind}_pct = {ring['symmetry'][kind]:.3f}")
+        print(f"spread_{kind}_pct = {ring['spread'][kind]:.3f}")
     print(f"zero_volt_ppm = {ring['zero_ppm']:.4f}")
     print(f"late_window_ppm = {ring['late_ppm']:.4f}")
     for kind in MOS:

@@ -5,11 +5,13 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-PARENTS = {"vco": "analog/vco.sp", "fdc": "analog/fdc.sp", "gonbeat_core": "analog/gonbeat_core.sp"}
-ERRORS = re.compile(r"^(error|.*fatal|.*timestep too small|.*singular matrix|.*aborted)", re.I | re.M)
-# an operating point that gmin stepping carried past a singular first iterate
-RECOVERED = re.compile(r"^Warning: singular matrix:[^\n]*\n\s*\nNote: Starting dynamic gmin stepping\n"
-                       r"Note: Dynamic gmin stepping completed$", re.M)
+PARENTS = {"fdc": "analog/fdc.sp", "gonbeat_core": "analog/gonbeat_core.sp"}
+# a net of the ring or tune network inside a vco, as the schematic names it
+VCO_NET = re.compile(r"\.x([rt])\.(\w+)")
+ERRORS = re.compile(r"^(error|.*fatal|.*timestep too small|.*singular matrix|.*aborted|.*stepping failed)",
+                    re.I | re.M)
+SINGULAR = re.compile(r"Warning: singular matrix:[^\n]*")
+GMIN_START, GMIN_DONE = "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"
 
 
 class SimError(RuntimeError):
@@ -57,13 +59,28 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+def flat_vco(netlist):
+    """True where the vco comes extracted, one flat cell whose inner nets
+    are named x1_n for the schematic's x1.n."""
+    text = Path(netlist).read_text()
+    start = re.search(r"^\.subckt vco\b", text, flags=re.M | re.I)
+    if not start:
+        raise SimError(f"{netlist} holds no vco")
+    end = re.search(r"^\.ends", text[start.end():], flags=re.M | re.I)
+    return re.search(r"\sxr_a0\s", text[start.end():start.end() + end.start()]) is not None
+
+
 def deck(title, body, parents=(), header=None, netlist=None):
-    """Title, the corner header, the leaf cells, the parent blocks and the body."""
+    """Title, the corner header, the leaf cells, the parent blocks and the
+    body, its probes into a vco renamed where the vco is flat."""
     header = header or env("SIGNOFF_HEADER")
     netlist = netlist or env("SIGNOFF_NETLIST")
     text = [title, f".include {header}", f".include {netlist}"]
     text += [f".include {ROOT / PARENTS[p]}" for p in parents]
-    return "\n".join(text) + "\n" + body.replace("$ROOT", str(ROOT)) + "\n.end\n"
+    body = body.replace("$ROOT", str(ROOT))
+    if flat_vco(netlist):
+        body = VCO_NET.sub(r".x\1_\2", body)
+    return "\n".join(text) + "\n" + body + "\n.end\n"
 
 
 def start(folder, name, text):
@@ -81,7 +98,12 @@ def finish(folder, process, name, outputs=()):
     """Wait for a run; raise SimError on an error exit, an ngspice error or a missing output."""
     code = process.wait()
     log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-    found = ERRORS.search(RECOVERED.sub("", log))
+    # operating points that gmin stepping carried past singular iterates,
+    # every stepping completed; stderr and stdout interleave, so the notes
+    # are counted rather than read in order
+    recovered = log.count(GMIN_START) == log.count(GMIN_DONE) > 0
+    judged = SINGULAR.sub("", log) if recovered else log
+    found = ERRORS.search(judged)
     if code != 0 or found:
         raise SimError(f"{name}: ngspice exit {code}: {found.group(0) if found else log[-400:]}")
     for out in outputs:

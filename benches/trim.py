@@ -48,7 +48,8 @@ XIS vinp vinn vcm cal xp xn hi 0 in_short
 CWX xp 0 5f
 CWR vcm 0 20f
 .ic v(xv.xr.a0)={vdd} v(xv.xr.b0)=0
-.options method=gear reltol=1e-4
+* klu: the extracted vco's coupling capacitors fill in Sparse's factors
+.options method=gear reltol=1e-4 klu
 """ % {"vcm": VCM}
 # the vco instance of each ring (P and N behind in_short, the replica on
 # VCM) and its tap load: the input inverters of the mixers that it drives
@@ -131,7 +132,7 @@ class Rings:
                 + f"tran 1n {len(points) * seg:.6e} 0 0.2n\n"
                 + "wrdata ring.txt ph\n.endc\n")
         (self.folder / name).mkdir(parents=True, exist_ok=True)
-        text = spicerun.deck(f"trim search: ring {ring}, code {code}", body, parents=("vco",),
+        text = spicerun.deck(f"trim search: ring {ring}, code {code}", body,
                              header=ring_header(self.folder / name, ring, self.vdd, self.temp))
         folder, _ = spicerun.run(self.folder, name, text, outputs=("ring.txt",))
         data = np.loadtxt(folder / "ring.txt")

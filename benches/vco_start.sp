@@ -1,7 +1,4 @@
 vco_start: start-up of one vco from common-mode states and along a slow VDD rise
-.include analog/tune_net.sp
-.include analog/ring_vco.sp
-.include analog/vco.sp
 
 * supply and held ring nodes of the current run
 .param vs={vdd}
@@ -26,7 +23,8 @@ C9 ph90 0 10f
 + v(x1.xr.b0)={qb0} v(x1.xr.b1)={qb1} v(x1.xr.b2)={qb2} v(x1.xr.b3)={qb3}
 + v(x1.xr.b4)={qb4} v(x1.xr.b5)={qb5} v(x1.xr.b6)={qb6} v(x1.xr.b7)={qb7}
 
-.options method=gear reltol=1e-4
+* klu: the extracted vco's coupling capacitors fill in Sparse's factors
+.options method=gear reltol=1e-4 klu
 
 .control
 set num_threads=1
