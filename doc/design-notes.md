@@ -53,10 +53,11 @@ the final beat error is centred. The ctrl_rtl bench sweeps step laws of
 
 ring_noise estimates one main ring's in-band frequency noise from .noise
 and short transients, since ngspice has no periodic noise analysis. Each
-ring device's df/dV_g comes from a +/-2 mV source in series with its gate
-(one vco a deck, central difference, frequency fitted over ten periods);
-one device of each kind stands for its 16 copies, and the B-side copy is run
-to show the symmetry. Each device's gate-referred spectrum comes from .noise
+ring device's df/dV_g comes from a 2 mV source in series with its gate (one
+vco a deck, frequency fitted over ten periods): every one of the 16 PMOS, 16
+NMOS and 16 latch devices one way, scaled by the A2 device's central
+difference over its one-sided slope. The ring's nodes are not alike (below),
+so each device counts with its own slope. Each device's gate-referred spectrum comes from .noise
 at its on-bias, the tune network's from .noise referred to VIN and times K
 (its rppd thermal noise checks against 4kT Re(Z) within 0.1 %). The white
 part uses Gamma_rms of a 16-node ring (Hajimiri and Lee, "A General Theory
@@ -78,7 +79,35 @@ ring_noise at each corner (`signoff sim`, schematic ring, estimates from
 | share PMOS, NMOS, latch, tune, white | 63, 6, 6, 5, 21 % | 68, 2, 5, 5, 20 % | 58, 11, 8, 4, 19 % |
 | white FOM | 162.5 dB | 162.1 dB | 162.9 dB |
 
-The fast corner binds (0.34 dB of margin): its NMOS df/dV_g is 2.8 times
+Those figures took the A2 device of each kind for all 16, which the ring
+does not bear out. PMOS df/dV_g of every node at ff_hot, schematic ring
+(session run of ring_noise's decks, +2 mV one way), MHz/V:
+
+| driving node | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
+|---|---|---|---|---|---|---|---|---|
+| A | -5.37 | -7.45 | -5.39 | -8.74 | -5.50 | -7.44 | -5.52 | -8.63 |
+| B | -5.64 | -7.42 | -5.44 | -8.52 | -5.72 | -7.31 | -5.37 | -8.59 |
+
+The devices that drive the tapped nodes (A0, B0, A4, B4, loaded by the
+restorers' 4 um PMOS) are the most sensitive and those that drive odd nodes
+the least; the rms is 6.88 MHz/V against A2's 5.39, so the one-device
+estimate was some 2 dB low on the PMOS part. ring_noise now counts every
+device (above). On the extracted vco, every device counted (`signoff sim
+signoff/gonbeat.toml ring_noise`, session runs of commit 4e0bd11):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| SNR_pn, 76 Hz to 20 kHz | 57.41 dB | 58.86 dB | 56.29 dB |
+| K | 7.33 MHz/V | 6.69 MHz/V | 7.85 MHz/V |
+| df/dV_g rms PMOS, NMOS, latch | -5.74, +1.98, -1.08 MHz/V | -4.58, +1.25, -0.78 MHz/V | -6.50, +3.19, -1.22 MHz/V |
+| spread of PMOS slopes, max - min over mean | 20 % | 10 % | 24 % |
+| share PMOS, NMOS, latch, tune, white | 68, 5, 8, 4, 15 % | 67, 3, 7, 5, 18 % | 65, 10, 8, 3, 14 % |
+| a, b | 71250 Hz^2, 4.56 Hz^2/Hz | 40293 Hz^2, 3.34 Hz^2/Hz | 108270 Hz^2, 6.09 Hz^2/Hz |
+| CPU | 10.3 min | 8.5 min | 11.6 min |
+
+snr_pn misses at ff_hot by 0.71 dB.
+
+On the schematic the fast corner bound too (0.34 dB of margin by the one-device figures): its NMOS df/dV_g is 2.8 times
 that at ss_cold. The feedforward resistors give under 0.02 % of the
 in-band noise. Not in the estimate: the input path (front end and in_short),
 the tap restorers, mismatch and codes other than 1000. On the first-cut
@@ -147,6 +176,40 @@ signoff/vco.toml`:
 
 On the extracted cell f_REF at ss_cold falls to 13.00 MHz, on the 13 MHz
 floor of the FDC edge rule, with no margin left.
+
+## The drawn vco in the benches
+
+Every gonbeat bench simulates the drawn vco: signoff/gonbeat.toml gives the
+cell its layout and points its `extracted` key at build/layout/vco_reduced.spice,
+which `make reduced` writes from Magic's C-only extraction (`signoff
+extract`) with layout/reduce.py. Magic writes each finger of a transistor
+as a device of its own and keeps the dummies, 151 transistors and 82
+resistors against 104 devices in the schematic, and ngspice's time goes
+into device evaluation, so the extracted cell took twice the schematic's
+time. reduce.py writes each set of parallel fingers (one gate, bulk, size
+and pair of ends) as one device with m fingers of the mean junction areas
+and perimeters, and leaves out the 14 dummies whose every terminal is on one
+net; every capacitor and every other resistor stays as extracted. Junction
+charge and current are linear in area and perimeter, and the kit scales an
+instance's mismatch by 1/sqrt(m), so m copies stand for the fingers; ng
+does not (below). Session runs of vco_beat at tt (`signoff sim
+signoff/vco.toml vco_beat`, then its deck by hand):
+
+| netlist | f_main | f_REF | beat | CPU |
+|---|---|---|---|---|
+| schematic, KLU | 24.560 MHz | 22.553 MHz | 2.0070 MHz | 42 s |
+| Magic's extraction, KLU | 24.266 MHz | 22.252 MHz | 2.0136 MHz | 82 s |
+| Magic's extraction, Sparse | | | 2.0137 MHz | 214 s |
+| reduced, fingers as ng | 25.959 MHz | 23.823 MHz | 2.1360 MHz | 57 s |
+| reduced, fingers as m | 24.266 MHz | 22.253 MHz | 2.0138 MHz | 44 s |
+
+Under Sparse the extraction's coupling capacitors fill in the factors; every
+deck that holds a vco (not .noise) now runs with KLU. The converter at tt on
+the reduced cell (`signoff sim signoff/gonbeat.toml converter --corner tt`,
+session run of commit 4e0bd11 on a loaded machine): code 1000 at DONE,
+cal_cycles 80, beat0 2.029 MHz on both halves, counts -19 -9 0 9 19, power
+44.28 uW, 60.5 CPU-minutes and 27 minutes of wall time, the same cost as
+the schematic. vco_start at tt: 0.102 us from every held state.
 
 ## Crossed corners
 
@@ -351,6 +414,26 @@ nominal corners have no mismatch.
 25. **A printed note voided the converter's figures.** Symptom: signoff
     counted no value at tt. Cause: the bench had printed a note of a rerun.
     Fix: reruns go to reruns.txt in the run folder.
+26. **Extracted vco twice as slow.** Symptom: vco_beat took 82 CPU-seconds
+    on Magic's extraction against 42 on the schematic (214 under Sparse).
+    Cause: Magic writes every finger and dummy as a device, 233 against 104,
+    and the coupling capacitors fill in Sparse's factors. Fix: KLU, and
+    layout/reduce.py merges the fingers as m copies (44 s). Written as one
+    device with ng fingers instead, the ring ran 7 % fast: PSP's nf changes
+    the junction and overlap capacitances that the extraction already holds.
+27. **One ring device stood for sixteen.** Symptom: on the extracted vco
+    snr_pn at ff_hot fell from 57.3 to 56.6 dB with the A2 devices' slopes,
+    and every PMOS ran between -5.4 and -8.6 MHz/V on the schematic too.
+    Cause: the nodes are unlike: the devices that drive the tapped nodes
+    (A0, B0, A4, B4) are the most sensitive, those that drive odd nodes the
+    least. Fix: ring_noise counts all 48 ring devices, each by its own slope.
+28. **A recovered operating point read as an error.** Symptom: beat_mc and
+    ring_noise runs stopped on 'singular matrix' on the extracted vco,
+    whose bleed leg is a chain of rppd pieces left floating when REF is off.
+    Cause: the warning printed on stderr lands inside other lines, so the
+    bench's pattern for the recovered case missed it. Fix: a run is
+    recovered when every gmin stepping it started completed; a failed one
+    is an error.
 
 ## Open limits
 
