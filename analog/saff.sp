@@ -10,12 +10,18 @@ XM2  DB   INN TAIL VSS sg13_lv_nmos w=1.0u l=0.5u
 * no path to ground once IN settled, and the latch sat half-discharged
 XM11 DA   VDD  DB   VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* latch, long channels: near mid-rail at 0.70 V and 0 C the 0.5 um NMOS
-* carries some 60 times the current of a 0.13 um one
-XM3  OA   OB   DA   VSS sg13_lv_nmos w=0.6u l=0.5u
-XM4  OB   OA   DB   VSS sg13_lv_nmos w=0.6u l=0.5u
-XM5  OA   OB   VDD  VDD sg13_lv_pmos w=1.5u l=0.2u
-XM6  OB   OA   VDD  VDD sg13_lv_pmos w=1.5u l=0.2u
+* latch, 0.3 um channels: the kit's threshold is far higher at 0.13 um
+XM3  OA   OB   DA   VSS sg13_lv_nmos w=0.3u l=0.3u
+XM4  OB   OA   DB   VSS sg13_lv_nmos w=0.3u l=0.3u
+XM5  OA   OB   VDD  VDD sg13_lv_pmos w=0.15u l=0.25u
+XM6  OB   OA   VDD  VDD sg13_lv_pmos w=0.15u l=0.25u
+
+* loads, always on: at the balance they, not the cross-coupled PMOS, carry
+* the current, which keeps the NMOS pair near threshold at 0.70 V and 0 C
+* instead of in weak inversion; they draw only while the clock is high and
+* one side is low
+XM12 OA   VSS  VDD  VDD sg13_lv_pmos w=0.15u l=4u
+XM13 OB   VSS  VDD  VDD sg13_lv_pmos w=0.15u l=4u
 
 * precharge
 XM7  OA   CLK  VDD  VDD sg13_lv_pmos w=0.15u l=0.13u
