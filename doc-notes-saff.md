@@ -25,7 +25,7 @@ prints 4.97 ns, against 21.20 ns from the deck as it stands.
 
 A scratch deck holds saff with the clock high and IN settled, finds the
 balance with a voltage source between OA and OB (the zero of its current,
-refined by Newton steps to below 1e-15 A), then opens the source and times
+refined by Newton steps to 1e-14 A or less), then opens the source and times
 the growth from two offsets, 10 uV and 0.1 uV, to 0.2 V. The difference
 of the two times divided by ln 100 is the regeneration time constant tau.
 Session runs, ss_cold nominal unless a corner is named:
