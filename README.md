@@ -125,6 +125,6 @@ CI shared the machine for part of that time.
 | rtl/cal_ctrl.sv | the start-up trim search (1.2 V logic) |
 | benches/ | converter, beat_mc, vco_inl, ring_noise (command benches on benches/spicerun.py and benches/trim.py), vco_start, mixer_res, fdc_res (decks), ctrl_rtl (controller bench), drivers.sp (1.2 V drivers), crossed/ (crossed corners) |
 | signoff/ | gonbeat.limits.toml (the locked copy), gonbeat.toml (benches and own rows), vco.toml (the drawn cell), pending |
-| layout/ | vco.py draws the vco cell (`make layout`, build/layout/vco.gds, never committed); plot.py draws doc/plots/vco_layout.png |
+| layout/ | vco.py draws the vco cell (`make layout`, build/layout/vco.gds, never committed); reduce.py merges the fingers of Magic's extraction into the netlist that the benches simulate (`make reduced`, build/layout/vco_reduced.spice); plot.py draws doc/plots/vco_layout.png |
 | tests/faults/ | planted faults, each a patch applied to a copy by signoff |
 | doc/ | design-notes.md (sizing runs, each failure with its cause and fix), design_review.rst (the review table) |

@@ -124,25 +124,65 @@ B's setup (f_REF measured in the same deck from the replica cell, the clock
 and data driven through a copy of the tap restorer), for the StrongARM the
 clock high phase less flip-flop A's setup (the clock through the core's
 buffer, IN from a real dff_mix, FD into a level shifter). Runs of
-2026-12-20 (nominal by `signoff sim`, ten samples from signoff's own sample
-decks), margins in ns:
+2026-12-20 (nominal by `signoff sim`, samples from signoff's own sample
+decks; the fdc rows with the present saff, ten samples at ss_cold and five
+at tt and ff_hot), margins in ns:
 
 | row | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | mixer_margin, nominal | 33.57 | 52.48 | 22.22 |
 | mixer_margin, least of 10 samples | 32.20 | 9.25 | 21.81 |
-| fdc_res_margin, nominal | 42.78 | 30.81 | 45.00 |
-| fdc_res_margin, least of 10 samples | 41.98 | -5.84 | 43.47 |
+| fdc_res_margin, nominal | 41.85 | 38.47 | 45.56 |
+| fdc_res_margin, least of the samples | 39.22 | 27.44 | 43.58 |
 
-fdc_res_margin misses at ss_cold in samples 1, 5 and 6 (-1.12, -5.84 and
--0.91 ns): at the balance both latch pairs of saff sit in weak inversion
-(0.31 V on the NMOS gates), the regeneration time constant is near 2 ns, and
-40 halvings of a 16 ns bracket ask for 28 of them. The bisection also meets
-ngspice's integration floor after 15 to 25 halvings (a few fs from the
-balance at tt, some 0.3 ps at ss_cold), beyond which the printed time
-follows the numerics, so the figures are optimistic where the floor comes
-early. With reltol 1e-6 the nominal fdc search at ss_cold went all 40
-halvings and missed by about 0.4 ns.
+The bisection meets ngspice's integration floor after 15 to 25 halvings (a
+few fs from the balance at tt, some 0.3 ps at ss_cold), beyond which the
+printed time follows the numerics, so the figures are optimistic where the
+floor comes early. A copy of the nominal ss_cold fdc deck with reltol 1e-6
+prints 26.38 ns.
+
+The first StrongARM missed at ss_cold in three of ten samples (worst -5.84
+ns). A scratch deck holds saff with the clock high and IN settled, finds the
+balance with a source between OA and OB (its current's zero, to below
+1e-15 A), then opens it and times the growth from 10 uV and from 0.1 uV to
+0.2 V; the difference over ln 100 is the regeneration time constant tau.
+Session runs, ss_cold nominal unless a corner is named:
+
+| latch | gates at the balance | current, both sides | tau |
+|---|---|---|---|
+| first: NMOS 0.6u/0.5u, PMOS 1.5u/0.2u | 0.31 V | 0.14 uA | 2.04 ns |
+| PMOS l = 0.13 / 0.25 / 0.35 / 0.5 um | | | 2.80 / 1.96 / 2.01 / 2.28 ns |
+| NMOS l = 0.35 / 0.7 um | | | 2.54 / 1.89 ns |
+| NMOS 2u/0.7u, PMOS 2u/0.25u | 0.30 V | 0.41 uA | 1.52 ns |
+| NMOS 3u/0.7u, PMOS 3u/0.25u | 0.30 V | 0.61 uA | 1.51 ns |
+| present: NMOS 0.3u/0.3u, PMOS 0.15u/0.25u, loads 0.15u/4u | 0.40 V | 0.34 uA | 0.84 ns |
+| present at tt / ff_hot | | 0.91 / 3.9 uA | 0.41 / 0.13 ns |
+| first at tt / ff_hot | | 1.75 / 8.1 uA | 0.31 / 0.11 ns |
+
+At the balance the NMOS sources sit 3 mV above ground, so the input pair and
+tail cost nothing there, and a double-tail or PMOS-first StrongARM, whose
+balance is the same cross-coupled pair, would not help (not simulated). At
+0.70 V and 0 C the NMOS and PMOS thresholds add to more than the supply
+(0.36 V for a 0.5 um NMOS, 0.43 V for a 0.3 um PMOS, the kit's models at
+VGS = 0.35 V), so any cross-coupled CMOS pair balances in weak inversion,
+and sizing levels off near 1.5 ns. Long always-on PMOS loads from VDD to OA
+and OB carry the current at the balance instead and lift the NMOS pair to
+near threshold; 4 um long, their current moves little over the corners
+(0.17, 0.34, 0.53 uA at ss_cold, tt, ff_hot) and they draw only while the
+clock is high and one side is low.
+
+Attempts at ss_cold (fdc_res, least of ten samples): sizing for gm/C (NMOS
+2u/0.7u, PMOS 2u/0.25u) 4.71 ns, and 4.97 ns nominal at reltol 1e-6, at the
+physical limit, not kept; the loads (present cell) 27.44 ns. The added
+devices change the order of the mismatch draws, so sample N after the
+change is not the die of sample N before.
+
+The present saff at tt (session runs, scratch decks): 273 nA at 10 MHz with
+IN steady and 311 nA with IN changing every clock (first cell 145 and 183
+nA), about 0.1 uW more a FDC; input-referred offset 1.4 mV nominal, -17.5 to
++22.4 mV in five samples (first cell -10.4 to +17.2 mV); kickback on IN
++43/-39 mV with IN high (first cell +34/-37 mV). Pin loads are unchanged:
+the tail, precharge, input pair and SR latch keep their sizes.
 
 ## Layout of the vco cell
 
@@ -434,6 +474,12 @@ nominal corners have no mismatch.
     bench's pattern for the recovered case missed it. Fix: a run is
     recovered when every gmin stepping it started completed; a failed one
     is an error.
+29. **StrongARM regenerating in weak inversion.** Symptom: fdc_res missed at
+    ss_cold in three of ten samples (worst -5.84 ns). Cause: at the balance
+    the cross-coupled NMOS and PMOS carry the same current, and at 0.70 V
+    and 0 C their thresholds add to more than the supply: tau 2.04 ns, and
+    sizing reaches only 1.5 ns. Fix: long always-on PMOS loads on OA and OB
+    set the current at the balance (tau 0.84 ns), with smaller latch pairs.
 
 ## Open limits
 
@@ -450,9 +496,6 @@ nominal corners have no mismatch.
   power budget: the doubled PMOS adds some 20 % of node capacitance at a
   frequency that f_REF >= 13 MHz at ss_cold fixes. The power row (50 uW) is
   met.
-- fdc_res_margin misses at ss_cold in three of ten mismatch samples (worst
-  -5.84 ns): the StrongARM's regeneration in weak inversion (Sampler
-  resolution, above). Not yet mended.
 - The converter bench costs about 56 CPU-minutes a corner at tt, over the
   25 minutes of wall time a corner that the budget allows on a loaded
   machine (README, run times).
