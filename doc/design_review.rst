@@ -152,7 +152,8 @@ Review of the first cut
        by some 15 dB
      - serious
      - ring_noise by each device's quasi-static sensitivity and .noise
-       spectrum; ring PMOS gate area doubled
+       spectrum, every one of the 48 ring devices by its own slope, on the
+       extracted vco; ring PMOS gate area doubled
      - own row snr_pn at every corner
    * - R4
      - trim unit 2.6x too small
@@ -163,7 +164,8 @@ Review of the first cut
    * - R5
      - sampler margins measured only by hand
      - moderate
-     - resolution benches in CI
+     - resolution benches in CI; the StrongARM's balance lifted out of weak
+       inversion by always-on loads
      - own rows mixer_margin, fdc_res_margin at every corner, with mismatch
    * - R6
      - the INL run's repeated point moved 7.75 ppm at ff_hot
@@ -180,8 +182,8 @@ Review of the first cut
      - no wire loads
      - moderate
      - estimated loads on every net of the blocks that are not drawn (design
-       notes, table)
-     - every bench
+       notes, table); the vco drawn, its benches on its extraction
+     - every bench; signoff/vco.toml (DRC, LVS, extraction)
    * - R9
      - review table in the wrong place, documents naming plan items, files
        opening with summaries
