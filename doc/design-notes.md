@@ -17,10 +17,11 @@ VDD - V* and so f_REF from spreading more than 2.8x over the corners. The
 replica's bleed leg moves its ring by Gb / (16 C), the same at every corner,
 so it sets the beat centre; the mains' 4-bit trim covers what is left.
 
-Present cell (ring NMOS 8u/0.32u, PMOS 11.4u/0.45u, latch 1.5u/0.32u,
-feedforward rhigh 0.5u x 57u; R1 129 kohm and R2 18.92 kohm at code 1000,
-bleed 785 um of rppd 1 um wide). Session runs of one vco at VIN 0.30 V and
-code 1000, the beat taken against the replica of the same corner:
+Cell before the input gain was raised (ring NMOS 8u/0.32u, PMOS
+11.4u/0.45u, latch 1.5u/0.32u, feedforward rhigh 0.5u x 57u; R1 129 kohm and
+R2 18.92 kohm at code 1000, bleed 785 um of rppd 1 um wide; the present R1,
+R2 and bleed are in "Input gain" below). Session runs of one vco at VIN
+0.30 V and code 1000, the beat taken against the replica of the same corner:
 
 | corner | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -48,6 +49,136 @@ count passes 26.5, and the search stops up to one step below that point, so
 the final beat error is centred. The ctrl_rtl bench sweeps step laws of
 0.08, 0.13 and 0.19 MHz a code with weight errors and pair offsets up to
 0.2 MHz: worst final error 0.247 MHz against the 0.3 MHz budget.
+
+## Input gain
+
+ring_noise with every ring device counted put snr_pn at 56.29 dB at ff_hot
+on the extracted vco. Bigger PMOS gates cost node capacitance that the
+power row and the f_REF floor do not allow, so K was raised instead (the
+reserve of the noise budget): SNR_pn goes with K squared. Runs are `signoff
+sim` on build/layout/vco_reduced.spice, or session runs of one extracted vco
+(the trim search's ring deck with code and VIN stepped, 0.1 us settle and
+0.3 us window a point, nominal models).
+
+| part | before | after |
+|---|---|---|
+| R1 at code 1000 | 129.0 kohm (120.4 kohm and units of 1.226 kohm) | 110.4 kohm (103.1 kohm and units of 1.049 kohm) |
+| R2 at code 1000 | 18.92 kohm (17.66 kohm and units of 179.7 ohm) | 18.53 kohm (17.30 kohm and units of 176.1 ohm) |
+| trim unit | 0.95 % of R1 and of R2 | unchanged |
+| R1 switches | 3.2, 6.4, 12.8, 25.6 um | 3.5, 7, 14, 28 um |
+| R2 switches | 5.2 to 41.6 um | unchanged |
+| bleed leg | rppd 1 um x 785 um | rppd 1 um x 849 um |
+
+R1 falls by a factor 1.168, and K rises by 15.4 to 15.7 %. R2 was lowered
+by 2 % so that f_REF at ss_cold keeps some 0.3 MHz above its 13 MHz floor,
+because a lower R1 takes current from the ring wherever VTUNE sits below
+VIN (ss_cold). The R1 switches are 9 % wider, which keeps each at about a
+tenth of its segment (89 ohm against 954 ohm for the LSB at ff_hot, bcs
+sheet, 0.47 V on the source). Widening them by the full 1.168 made
+layout/vco.py stop with "the switch row is wider than the cell" (the LSB
+switch needs an eighth finger), so the widths stop where the finger count
+stays. The longer bleed puts the code-1000 beat near 1.85 MHz, for the
+reason in the drift section below.
+
+The drawn cell follows from the netlist: 150.6 um x 132.1 um (was 129.8 um
+high), since R1's body is now 15 pieces of 58.45 um, taller than the 56.9
+um pieces before.
+
+### Figures before and after
+
+Ring figures from ring_noise (one main ring at code 1000 and VIN 0.30 V);
+f_REF and beat centre from session runs at code 1000 and VIN 0.30 V;
+sample ranges from beat_mc.
+
+| figure | tt before / after | ss_cold before / after | ff_hot before / after |
+|---|---|---|---|
+| K, ring_noise | 7.335 / 8.483 MHz/V | 6.693 / 7.744 MHz/V | 7.851 / 9.061 MHz/V |
+| snr_pn_db | 57.413 / 58.605 | 58.861 / 59.985 | 56.285 / 57.502 |
+| p_vco_uw | 13.838 / 14.070 | 7.953 / 8.034 | 23.016 / 23.469 |
+| f_REF, session run | 22.250 / 22.744 MHz | 13.004 / 13.299 MHz | 35.229 / 35.958 MHz |
+| f_REF, beat_mc samples | - | 12.964..12.976 / 13.253..13.284 MHz | 35.148..35.168 / 35.868..35.905 MHz |
+| beat at code 1000, session run | 2.016 / 1.854 MHz | 1.994 / 1.831 MHz | 1.894 / 1.743 MHz |
+| step a code, least to largest | 0.125..0.146 / 0.124..0.150 MHz | 0.080..0.093 / 0.078..0.094 MHz | 0.174..0.211 / 0.176..0.212 MHz |
+| beat_low / beat_high, 3 samples | - | 1.131 / 2.918 then 1.070 / 3.031 MHz | 0.914 / 3.002 then 0.805 / 3.145 MHz |
+| fdc_margin, 3 samples | - | 44.13 / 40.56 ns | 32.17 / 29.26 ns |
+| drift_beat_low / high, 3 samples | - | - | 0.631 / 2.758 then 0.620 / 2.950 MHz |
+| code_nominal | - | 8 / 10 | 8 / 9 |
+
+Every "before" figure is a run of commit 4e0bd11 with its own `make
+reduced`. The ring's VDD power rises by 1 to 2 % a ring. In
+session runs at tt the main ring at code 1000 draws 13.74 uW (13.51 before)
+and the replica 14.38 uW (14.16 before), so the three rings add some 0.7 to
+0.9 uW to the converter's 44.3 uW at tt. The converter bench was not run.
+
+The largest step is 0.212 MHz at ff_hot, code 14 to 15 (0.211 MHz before), so
+STEP_MHZ stays 0.21 and THRESHOLD stays floor(12.8 x 2.105) = 26. The step
+laws of the controller bench (0.08, 0.13 and 0.19 MHz a code) still span the
+measured steps, and cal_ctrl.sv and tb.sv are unchanged.
+
+### What binds: the drift case at ff_hot
+
+drift_beat_low (a fast die calibrated at 0.70 V and 0 C, then run at 0.80 V
+and 70 C with its code held) sets how far K can go. A session-run sweep of
+the fast process separates the cause. At code 1000 the beat is 2.133 MHz at
+0.70 V and 0 C, 2.105 MHz at 0.80 V and 0 C, 1.900 MHz at 0.70 V and 70 C and
+1.876 MHz at 0.80 V and 70 C, so heat, not supply, takes 11 % of the beat.
+The 1 um rppd of the bleed gains only 1.2 % over the same 70 C (180.8 to
+183.0 kohm, bcs), so the loss is the ring's own frequency per current. Below
+code 1000 the hot die loses more, since the trim steps grow with f_REF (0.13
+to 0.16 MHz cold, 0.18 to 0.21 MHz hot): code 5 reads 1.77 MHz cold and 1.33
+MHz hot.
+
+The branch search of beat_mc ends a cold die up to one step plus two counts
+under the threshold, and the lowest reachable code sets drift_beat_low. Each
+10 % of K takes about 0.08 MHz from it at +100 mV. beat_mc at ff_hot, 3
+samples, gave:
+
+| K at ff_hot, session run | bleed | drift_beat_low, 3 samples |
+|---|---|---|
+| 7.75 MHz/V (before) | 785 um | 0.631 to 0.727 MHz |
+| 8.90 MHz/V (+15 %) | 785 um | 0.586 to 0.670 MHz |
+| 8.90 MHz/V (+15 %) | 826 um | 0.576 to 0.643 MHz |
+| 9.10 MHz/V (+17.5 %) | 785 um | 0.443 to 0.594 MHz (missed in sample 1) |
+| 9.30 MHz/V (+20 %) | 785 um | 0.508 to 0.535 MHz |
+
+The sample dies differ from one netlist to the next (another piece count
+draws another sequence), so three samples show the spread, not a trend. A
+model from the session-run beat tables at 0 C and 70 C (the controller's
+branch search over the cold counts, a common beat shift of sigma 60 kHz, a
+pair offset of sigma 67 kHz) gives the share of dies under 0.5 MHz:
+
+| K at ff_hot | bleed effect x1.00 | x0.95 | x0.92 | x0.90 |
+|---|---|---|---|---|
+| 7.75 MHz/V | 0 % | 0 % | 0 % | 0 % |
+| 8.30 MHz/V | 1.5 % | 0.03 % | 0 % | 0 % |
+| 8.90 MHz/V | 20 % | 2.2 % | 0.13 % | 0.03 % |
+| 9.30 MHz/V | 40 % | 15 % | 2.3 % | 0.6 % |
+
+With the centre kept at 2.0 MHz, the drift row leaves room for a few
+percent more K at most (1.5 % of dies under 0.5 MHz at +7 %), while snr_pn at
+ff_hot needs some 9 % to reach 57 dB. A smaller
+bleed lowers the code-1000 beat, so the cold search ends on a higher code,
+where the hot steps make up for the hot loss. The bleed at 849 um (x0.93)
+with K +15 % keeps the modelled share near 0.1 % and puts the code-1000 beat
+at 1.85 / 1.83 / 1.74 MHz (tt / ss_cold / ff_hot). K +20 % would need the
+centre near 1.7 MHz at ff_hot, close to the 1.6 MHz floor of beat_code1000.
+
+### Checks on the final netlist
+
+| run | figures |
+|---|---|
+| ring_noise, ff_hot | snr_pn_db 57.502, kvco 9.0608 MHz/V, p_vco 23.469 uW, fom 162.97 dB |
+| ring_noise, tt | snr_pn_db 58.605, kvco 8.4833 MHz/V, p_vco 14.070 uW |
+| ring_noise, ss_cold | snr_pn_db 59.985, kvco 7.7442 MHz/V, p_vco 8.034 uW |
+| beat_mc, ss_cold, 3 samples | f_ref 13.253..13.284 MHz, beat_low 1.0702, beat_high 3.0313 MHz, fdc_margin 40.56 ns, pair offset +0.017..+0.039 MHz |
+| beat_mc, ff_hot, 3 samples | beat_low 0.8047, beat_high 3.1447 MHz, fdc_margin 29.26 ns, drift 0.620 / 2.950 MHz |
+| beat_mc, ff_hot, 10 samples | beat_low 0.7968, beat_high 3.1447 MHz, fdc_margin 28.8 ns, drift 0.5812 / 3.0282 MHz, pair offset -0.096..+0.101 MHz |
+| vco_start, ff_hot | start_ic 0.064 us, start_ramp 0.084 us |
+| vco_inl, tt | inl 0.0144 %, kvco_diff 8.437 MHz/V, code 9 |
+| vco.toml vco_beat, ss_cold | f_vco 15.130, f_ref 13.299, beat 1.8305 MHz |
+
+At ss_cold the FDC edge rule now allows a beat up to f_REF / 4 = 3.32 MHz
+against the 3.03 MHz reached (before, 3.24 MHz against 2.92 MHz).
 
 ## Noise estimate
 
@@ -105,7 +236,10 @@ signoff/gonbeat.toml ring_noise`, session runs of commit 4e0bd11):
 | a, b | 71250 Hz^2, 4.56 Hz^2/Hz | 40293 Hz^2, 3.34 Hz^2/Hz | 108270 Hz^2, 6.09 Hz^2/Hz |
 | CPU | 10.3 min | 8.5 min | 11.6 min |
 
-snr_pn misses at ff_hot by 0.71 dB.
+That missed snr_pn at ff_hot by 0.71 dB. With the input gain raised (Input
+gain, above) the same bench prints 58.61 / 59.99 / 57.50 dB at tt / ss_cold
+/ ff_hot (K 8.48 / 7.74 / 9.06 MHz/V, fit a 72560 / 41968 / 108970 Hz^2, b
+4.60 / 3.36 / 6.13 Hz^2/Hz).
 
 On the schematic the fast corner bound too (0.34 dB of margin by the one-device figures): its NMOS df/dV_g is 2.8 times
 that at ss_cold. The feedforward resistors give under 0.02 % of the
@@ -480,6 +614,16 @@ nominal corners have no mismatch.
     and 0 C their thresholds add to more than the supply: tau 2.04 ns, and
     sizing reaches only 1.5 ns. Fix: long always-on PMOS loads on OA and OB
     set the current at the balance (tau 0.84 ns), with smaller latch pairs.
+30. **K +20 % left the drift row at the edge.** Symptom: drift_beat_low
+    0.508 MHz at ff_hot (3 samples), 0.443 MHz at K +17.5 %. Cause: a fast
+    die's beat at a held code falls 11 % from 0 C to 70 C, more below code
+    1000 where the hot steps grow, and K adds to that loss at +100 mV. Fix:
+    K +15 % and the bleed lengthened to 849 um, so that the cold search
+    ends on a higher code.
+31. **Full-size R1 switches did not fit the cell.** Symptom: layout/vco.py
+    stopped with "the switch row is wider than the cell". Cause: the R1 LSB
+    switch at 31.2 um needs an eighth finger. Fix: 3.5 / 7 / 14 / 28 um,
+    about a tenth of each segment at ff_hot.
 
 ## Open limits
 
