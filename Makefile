@@ -13,15 +13,15 @@ test: layout reduced
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # the whole converter at the typical corner
-converter:
+converter: reduced
 	$(SIGNOFF) sim signoff/gonbeat.toml converter --corner tt
 
 # the converter at ss_cold with the 1.2 V rail at 1.08 V, outside CI
-converter-lowrail:
+converter-lowrail: reduced
 	GONBEAT_VDDD=1.08 $(SIGNOFF) sim signoff/gonbeat.toml converter --corner ss_cold --out build/converter_lowrail
 
 # each block's shortest bench at the crossed corners, outside CI
-crossed:
+crossed: reduced
 	$(SIGNOFF) sim benches/crossed/crossed.toml vco_start beat_mc mixer_res fdc_res --out build/crossed
 
 ctrl:
