@@ -27,48 +27,49 @@ with VINP - VINN.
 ## Results
 
 Worst figure of each row over its corners and mismatch samples, from this
-session's CI run (`bash .ci/run` on a clean clone of commit eb8c9fd,
-2026-12-20 from 10:15; the figures are the run's own values and its bench
-logs). Every transistor figure is from the schematic: the vco cell is drawn
-and extracted, but the converter's benches do not yet use its extracted
-netlist (signoff/pending). That run ended SIGNOFF FAIL, on one thing fixed
-since: two of its 30 beat_mc runs (ss_cold sample 9, and the cold search of
-ff_hot sample 8) stopped on a recovered operating-point warning that the
-bench read as an error, so their rows had no value. The figures of those
-rows below are over the other runs.
+session's CI run (`bash .ci/run` on a clean clone of commit a449a82,
+2026-12-20 from 15:38, 56 minutes; the figures are the run's own values
+and its bench logs). It ended SIGNOFF OPEN for gonbeat, every failing row
+on signoff/pending, and SIGNOFF PASS for the drawn vco. Transistor figures
+are on the extracted vco (the drawn cell, Magic's C-only extraction with
+its fingers merged) and the schematics of the other blocks, which are not
+drawn yet.
 
 | row | limit | tt | ss_cold | ff_hot | state |
 |---|---|---|---|---|---|
 | sndr (model) | >= 54 dB | - | - | - | pending: model not built |
 | sndr_60, sndr_40k (stretch) | >= 60 dB; >= 54 dB over 40 kHz | - | - | - | not built |
 | cal_cycles | <= 100 cycles | 80 | 80 | 80 | met |
-| beat0_p, beat0_n | 1.5 to 2.5 MHz | 1.999 / 1.999 | 2.219 / 2.219 | 1.833 / 1.833 | met |
-| counts_rise (least step) | >= 1 count | 9 | 8 | 10 | met |
-| beat_low (10 samples) | >= 0.5 MHz | 1.062 | 1.171 (9 samples) | 0.955 | met in the runs that ended |
-| beat_high (10 samples) | <= 3.5 MHz | 2.950 | 2.918 (9 samples) | 3.005 | met in the runs that ended |
-| inl | <= 0.1 % | 0.0093 | 0.0016 | 0.0349 | met on the schematic vco |
-| power | <= 50 uW | 43.2 | - | - | met (tt only) |
+| beat0_p, beat0_n | 1.5 to 2.5 MHz | 2.136 / 2.136 | 2.113 / 2.113 | 1.899 / 1.899 | met |
+| counts_rise (least step) | >= 1 count | 10 | 9 | 11 | met |
+| beat_low (10 samples) | >= 0.5 MHz | 0.926 | 1.036 | 0.797 | met |
+| beat_high (10 samples) | <= 3.5 MHz | 3.105 | 3.031 | 3.145 | met |
+| inl | <= 0.1 % | 0.0144 | 0.0019 | 0.0247 | met |
+| power | <= 50 uW | 45.5 | - | - | met (tt only) |
 | kvco_model | <= 5 % | - | - | - | pending: model not built |
-| start_ic | <= 1 us | 0.112 | 0.231 | 0.081 | met |
-| start_ramp | <= 1 us | 0.112 | 0.231 | 0.108 | met |
+| start_ic | <= 1 us | 0.101 | 0.239 | 0.064 | met |
+| start_ramp | <= 1 us | 0.119 | 0.239 | 0.084 | met |
 | ctrl_rtl | 0 failures | 0 of 91 cases (one listed miss) | - | - | met |
 | ctrl_reset | 0 unknowns | 0 | - | - | met |
 | flow_violations, slack_slow, slack_fast | 0; >= 0 ns | - | - | - | pending: flow not built |
 | own: cal_err | 0 | 0 | 0 | 0 | met |
-| own: fdc_margin (10 samples) | >= 0 ns | 22.8 | 40.3 (9 samples) | 31.3 | met in the runs that ended |
-| own: drift_beat_low / high (10 samples) | 0.5 to 3.5 MHz | - | - | 0.627 / 2.708 (9 samples) | met in the runs that ended |
-| own: inl_lowrail | <= 0.1 % | - | 0.0286 | - | met |
-| own: repeat | <= 2 ppm | 0.0001 | 0.25 | 0 | met |
-| own: snr_pn (estimate) | >= 57 dB | 58.3 | 58.8 | 57.3 | met |
-| own: ring_fom (stretch, estimate) | >= 160.5 dB | - | - | 162.9 | met |
-| own: mixer_margin (5 samples) | >= 0 ns | 35.3 | 11.7 | 24.5 | met |
-| own: fdc_res_margin (5 samples) | >= 0 ns | 42.0 | -5.84 | 43.6 | pending: StrongARM at ss_cold |
-| vco.toml: beat_code1000 (extracted vco) | 1.6 to 2.4 MHz | 2.014 | 1.994 | 1.897 | met |
+| own: fdc_margin (10 samples) | >= 0 ns | 21.6 | 39.9 | 28.8 | met |
+| own: drift_beat_low / high (10 samples) | 0.5 to 3.5 MHz | - | - | 0.581 / 3.028 | met |
+| own: inl_lowrail | <= 0.1 % | - | 0.0338 | - | met |
+| own: repeat | <= 2 ppm | 0.19 | 0.10 | 0.38 | met |
+| own: snr_pn (estimate) | >= 57 dB | 58.6 | 60.0 | 57.5 | met |
+| own: ring_fom (stretch, estimate) | >= 160.5 dB | - | - | 163.0 | met |
+| own: mixer_margin (5 samples) | >= 0 ns | 34.7 | 15.2 | 23.6 | met |
+| own: fdc_res_margin (5 samples) | >= 0 ns | 39.2 | 27.4 | 43.6 | met |
+| vco.toml: beat_code1000 (extracted vco) | 1.6 to 2.4 MHz | 1.851 | 1.831 | 1.747 | met |
 
-The drawn vco (signoff/vco.toml, same CI run): DRC clean, LVS match (104
-devices, 10 ports), 19,540 um2. Untrimmed P-N ring offset (beat_mc, the
-same runs): -0.074 to +0.049 MHz at tt, -0.039 to +0.048 at ss_cold, -0.127
-to +0.046 at ff_hot.
+Converter counts at -200, -100, 0, +100, +200 mV (same run): -22 -10 0 10 22
+at tt (code 1001), -19 -10 0 10 19 at ss_cold (code 1011), -23 -11 0 11 23
+at ff_hot (code 1001). Untrimmed P-N ring offset (beat_mc, same run): -0.061
+to +0.082 MHz at tt, -0.037 to +0.057 at ss_cold, -0.096 to +0.101 at
+ff_hot. K of one main ring (ring_noise): 8.48 / 7.74 / 9.06 MHz/V. The
+drawn vco (signoff/vco.toml, same run): DRC clean, LVS match, 20,187 um2,
+1101 fF of wiring.
 
 ## Set-up and the two commands
 
@@ -90,32 +91,34 @@ shortest bench at the crossed corners of benches/crossed/crossed.toml).
 
 ## Bench run times
 
-CPU minutes a corner, one ngspice thread a run, measured in this
-project's session runs of 2026-12-20 with `time` around `signoff sim` (the
-machine was shared with other runs, which stretches CPU time by up to about
-1.5x). A later machine may have fewer cores: CI's wall time is about the
-sum of this table over the corners and samples, divided by the cores.
+CPU minutes a corner, one ngspice thread a run, on the extracted vco,
+measured in this project's session runs of 2026-12-20 with `time` around
+`signoff sim` (user time; the machine was shared with other runs, which
+stretches CPU time by up to about 1.5x). A later machine may have fewer
+cores: CI's wall time is about the sum of this table over the corners and
+samples, divided by the cores, and no less than the converter's calibration
+deck at its slowest corner.
 
 | bench | tt | ss_cold | ff_hot | runs a CI run | note |
 |---|---|---|---|---|---|
-| converter | 62 | 98 | 72 | 3 | one calibration deck (9.6 us, about 20 CPU-minutes at tt) and five 3.56 us DC steps that start at DONE (tt: 27 minutes of wall time, final commit); the ss_cold and ff_hot figures are from the earlier flow, in which the steps ran at a predicted code, twice at ss_cold |
-| beat_mc, one sample | not timed | 1.5 | not timed | 30 | ff_hot also runs the search at 0.70 V and 0 C |
-| vco_inl | not timed | not timed | 3.9 | 3 | ss_cold runs the 1.08 V rail case too |
-| vco_start | 1.7 | 1.0 | 3.8 | 3 | quasi-static supply rise |
-| ring_noise | 1.8 | 1.5 | 2.1 | 3, and 3 for its planted fault | 14 decks a corner |
-| mixer_res, one sample | 1.1 | 0.8 | 1.0 | 15 | |
-| fdc_res, one sample | 1.8 | 1.5 | 1.4 | 15 | |
+| converter | 60.5 | not timed | 73.3 | 3 | one calibration deck (9.6 us, about 20 CPU-minutes at tt) and five 3.56 us DC steps that start at DONE; tt and ff_hot timed before the tune network's last change |
+| beat_mc, one sample | 1.7 | 1.5 | 3.4 | 30 | ff_hot also runs the search at 0.70 V and 0 C |
+| vco_inl | 3.1 | 5.9 | 4.7 | 3 | ss_cold runs the 1.08 V rail case too |
+| vco_start | 2.0 | not timed | 4.1 | 3 | quasi-static supply rise |
+| ring_noise | 9.5 | 6.7 | 11.9 | 3, and 3 for its planted fault | 56 decks a corner, every ring device |
+| mixer_res, one sample | 1.1 | 1.1 | 1.0 | 15 | tt and ff_hot timed on the schematic vco |
+| fdc_res, one sample | 1.7 | 2.1 | 1.6 | 15 | |
 | ctrl_rtl | under 0.1 | - | - | 1 | RTL, no corners |
-| signoff/vco.toml, whole | 5.7 in all | | | 1 | DRC, LVS, extraction, beat row at three corners, layout fault |
-| crossed corners (`make crossed`) | 22 in all | | | not in CI | six corners, vco_start and beat_mc |
+| signoff/vco.toml, row vco_beat | 1.5 | 1.1 | 2.2 | 1 | plus DRC, LVS, extraction and the layout fault, about 2 minutes |
 
-This session's CI run (commit eb8c9fd) took 64 minutes of wall time and 446
-CPU-minutes on 8 cores, over the project's budget of 60 minutes (aim 30).
-In that commit the converter started its DC steps at a code predicted by a
-search on the rings alone; the prediction missed at tt and ss_cold, and ten
-step decks (some 100 CPU-minutes) were run for nothing. The steps now start
-when the co-simulated controller writes its code at DONE. Two runs outside
-CI shared the machine for part of that time.
+This session's CI run (commit a449a82) took 56 minutes of wall time on 8
+cores, under the project's budget of 60 minutes and far from its aim of 30;
+another worker's runs shared the machine for its first ten minutes or so.
+The three converter runs (one calibration deck and five steps each) load
+the machine to two or three times its cores while they run together. On the
+extracted vco, with KLU, the converter costs what it did on the schematic;
+ring_noise costs some six times more than before, since it now runs every
+ring device.
 
 ## Files
 
