@@ -481,6 +481,18 @@ ss_cold with the 1.2 V rail at 1.08 V):
 Power is judged at tt only. Both halves read the same beat because the
 nominal corners have no mismatch.
 
+On the extracted vco, with the present tune network and StrongARM (CI run
+of commit a449a82):
+
+| corner | code | cal_cycles | beat0 P / N | counts at -200 .. +200 mV | least step | power | ERR |
+|---|---|---|---|---|---|---|---|
+| tt | 1001 | 80 | 2.136 / 2.136 MHz | -22 -10 0 10 22 | 10 | 45.5 uW | 0 |
+| ss_cold | 1011 | 80 | 2.113 / 2.113 MHz | -19 -10 0 10 19 | 9 | 27.5 uW | 0 |
+| ff_hot | 1001 | 80 | 1.899 / 1.899 MHz | -23 -11 0 11 23 | 11 | 75.1 uW | 0 |
+
+The higher K gives two to three more counts at full scale. The low-rail run
+was not repeated on this netlist.
+
 ## Failures and fixes
 
 1. **Tap inverter could not take the ring's swing.** Symptom: the tap never
@@ -636,10 +648,13 @@ nominal corners have no mismatch.
 - Both halves aliased in their mixers agree with each other, so ERR stays
   low; the alias rule (f_REF >= 13 MHz at ss_cold, beat <= 3.5 MHz) is what
   prevents it.
-- One ring with its tune network draws 13.3 uW at tt against 11 uW in the
-  power budget: the doubled PMOS adds some 20 % of node capacitance at a
-  frequency that f_REF >= 13 MHz at ss_cold fixes. The power row (50 uW) is
-  met.
-- The converter bench costs about 56 CPU-minutes a corner at tt, over the
+- One ring with its tune network draws 14.1 uW at tt against 11 uW in the
+  power budget (ring_noise on the extracted vco): the doubled PMOS adds some
+  20 % of node capacitance at a frequency that f_REF >= 13 MHz at ss_cold
+  fixes. The power row (50 uW) is met with 45.5 uW.
+- snr_pn holds at ff_hot by 0.5 dB, and K cannot rise further without
+  the drift row (Input gain); the next reserve is a lower f0 with a
+  double-edge mixer.
+- The converter bench costs about 60 CPU-minutes a corner at tt, over the
   25 minutes of wall time a corner that the budget allows on a loaded
   machine (README, run times).
