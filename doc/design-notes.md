@@ -410,6 +410,22 @@ reach. The samplers at the same corners (`signoff sim` of mixer_res and
 fdc_res, nominal): mixer margin 28.3 ns (ff MOS, wcs passives) to 50.4 ns,
 fdc_res margin 30.4 ns (ss, 0.70 V, 70 C) to 46.1 ns, every one met.
 
+The same run on the extracted vco, with the present tune network and
+StrongARM (`make crossed` on commit 859ae53, 41 CPU-minutes, 6 minutes of
+wall time):
+
+| corner | f_REF | start_ic, start_ramp | nominal code, beat0 | beat low / high | FDC edge margin | mixer, fdc_res margin |
+|---|---|---|---|---|---|---|
+| ss, 0.80 V, 0 C | 18.50 MHz | 0.16, 0.24 us | 9, 1.971 MHz | 1.106 / 2.973 MHz | 52.2 ns | 34.0, 37.6 ns |
+| ss, 0.70 V, 70 C | 16.76 MHz | 0.15, 0.15 us | 12, 2.067 MHz | 1.097 / 2.949 MHz | 9.4 ns | 36.0, 24.8 ns |
+| ff, 0.70 V, 70 C | 29.83 MHz | 0.08, 0.08 us | 9, 1.924 MHz | 0.816 / 3.037 MHz | 24.1 ns | 28.8, 44.2 ns |
+| ff, 0.80 V, 0 C | 31.58 MHz | 0.07, 0.09 us | 8, 1.989 MHz | 0.886 / 3.120 MHz | 48.3 ns | 28.0, 45.5 ns |
+| ss MOS, bcs passives, 0.70 V, 0 C | 14.99 MHz | 0.25, 0.25 us | 6, 2.019 MHz | 0.938 / 3.114 MHz | 23.4 ns | 47.9, 38.5 ns |
+| ff MOS, wcs passives, 0.80 V, 70 C | 31.95 MHz | 0.07, 0.10 us | 11, 2.020 MHz | 1.046 / 3.009 MHz | 46.5 ns | 25.7, 45.6 ns |
+
+Nothing failed. The least margin is the FDC edge rule at ss, 0.70 V, 70 C
+(9.4 ns), where f_REF is high for a slow die.
+
 ## Wire load estimates
 
 Every net of a block that is not drawn carries an estimated wire load to
