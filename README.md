@@ -110,6 +110,7 @@ deck at its slowest corner.
 | fdc_res, one sample | 1.7 | 2.1 | 1.6 | 15 | |
 | ctrl_rtl | under 0.1 | - | - | 1 | RTL, no corners |
 | signoff/vco.toml, row vco_beat | 1.5 | 1.1 | 2.2 | 1 | plus DRC, LVS, extraction and the layout fault, about 2 minutes |
+| crossed corners (`make crossed`) | 41 in all | | | not in CI | six corners: vco_start, beat_mc, mixer_res, fdc_res |
 
 This session's CI run (commit a449a82) took 56 minutes of wall time on 8
 cores, under the project's budget of 60 minutes and far from its aim of 30;
