@@ -212,7 +212,9 @@ Review of the revised plan
    * - P2
      - the noise budget had no lever that closes it
      - serious
-     - ring PMOS gate area (doubled), a lower f0 and K as reserves
+     - ring PMOS gate area (doubled); K raised 15 % through R1, as far as
+       the drift row allows; a lower f0 with a double-edge mixer left as
+       the reserve
      - own row snr_pn; row sndr once the model is built
    * - P3
      - the calibration deck is serial and at least 11 us: about 69
