@@ -1,3 +1,4 @@
+import functools
 import os
 import re
 import subprocess
@@ -59,14 +60,16 @@ def spiceinit(folder):
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
+@functools.lru_cache(maxsize=None)
 def flat_vco(netlist):
     """True where the vco comes extracted, one flat cell whose inner nets
-    are named x1_n for the schematic's x1.n."""
+    are named x1_n for the schematic's x1.n. Read once a run: every deck of
+    a bench includes the same netlist."""
     text = Path(netlist).read_text()
     start = re.search(r"^\.subckt vco\b", text, flags=re.M | re.I)
-    if not start:
-        raise SimError(f"{netlist} holds no vco")
-    end = re.search(r"^\.ends", text[start.end():], flags=re.M | re.I)
+    end = start and re.search(r"^\.ends", text[start.end():], flags=re.M | re.I)
+    if not end:
+        raise SimError(f"{netlist} holds no whole vco subcircuit")
     return re.search(r"\sxr_a0\s", text[start.end():start.end() + end.start()]) is not None
 
 
