@@ -476,15 +476,8 @@ def budget(ring, noise):
     return out
 
 
-def main():
-    corner = spicerun.corner()
-    folder = Path(spicerun.env("SIGNOFF_DIR"))
-    cells = Cells()
-    ring = sensitivities(cells, folder, corner["vdd"])
-    noise = spectra(cells, folder, corner["vdd"], corner["temp"], ring["vtune"])
-    result = budget(ring, noise)
+def report(corner, ring, noise, result):
     fn = noise["f"]
-
     print(f"ring_noise at {corner['name']}: one main ring at code 1000 and VIN {VCM} V, VTUNE {ring['vtune']:.4f} V, "
           f"ring current {noise['current'] * 1e6:.3f} uA; each ring device by its own slope (rms printed), "
           "the A2 device's spectrum for its kind")
@@ -513,6 +506,15 @@ def main():
     print(f"snr_pn_10hz_db = {result['snr_10hz']:.3f}")
     print(f"snr_pn_fit_db = {result['snr_fit']:.3f}")
     print(f"fom_db = {result['fom']:.3f}")
+
+
+def main():
+    corner = spicerun.corner()
+    folder = Path(spicerun.env("SIGNOFF_DIR"))
+    cells = Cells()
+    ring = sensitivities(cells, folder, corner["vdd"])
+    noise = spectra(cells, folder, corner["vdd"], corner["temp"], ring["vtune"])
+    report(corner, ring, noise, budget(ring, noise))
 
 
 if __name__ == "__main__":
