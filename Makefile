@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test converter converter-lowrail crossed ctrl layout reduced clean
+.PHONY: all test converter converter-lowrail crossed ctrl flow layout reduced clean
 
 all: test
 
@@ -26,6 +26,11 @@ crossed: reduced
 
 ctrl:
 	bash benches/ctrl_rtl/run.sh
+
+# gonbeat_dig through the stock OpenROAD flow, kept in build/flow
+flow:
+	rm -rf build/flow
+	SIGNOFF_DIR=build/flow bash benches/ctrl_flow/run.sh
 
 # the vco cell's GDS, build/layout/vco.gds
 layout:
