@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test converter converter-lowrail crossed ctrl flow layout reduced clean
+.PHONY: all test pytest converter converter-lowrail crossed ctrl flow model model-case layout reduced clean
 
 all: test
 
@@ -11,6 +11,19 @@ all: test
 # reduced extraction, so these come first
 test: layout reduced
 	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+
+# dsp's tests
+pytest:
+	OPENBLAS_NUM_THREADS=1 python3 -m pytest -p no:cacheprovider -q tests
+
+# the real-number model with its block runs at the typical corner
+model: reduced
+	$(SIGNOFF) sim signoff/gonbeat.toml model --corner tt
+
+# the model's typical parameters for the controller bench, from that run
+model-case: model
+	{ echo "# generated: make model-case (benches/model.py at tt through signoff sim, extracted vco); the model's block-run parameters at tt"; \
+	  cat build/signoff/gonbeat.sim.model/spec/model/tt/gonbeat_model.txt; } > tests/cases/model_tt.txt
 
 # the whole converter at the typical corner
 converter: reduced
