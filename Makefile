@@ -6,11 +6,13 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 all: test
 
-# every configuration in signoff/, whole; the verdict is each run's last line
+# dsp's tests, then every configuration in signoff/, whole; the verdict is
+# each run's last line
 # both judge the GDS that layout draws, and gonbeat's benches simulate its
 # reduced extraction, so these come first
 test: layout reduced
-	status=0; for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	status=0; $(MAKE) pytest || status=1; \
+	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
 
 # dsp's tests
 pytest:

@@ -72,13 +72,13 @@ def parameters(path, runs, noise_fit):
              f"noise_a {noise_fit['a']:.6e}", f"noise_b {noise_fit['b']:.6e}"]
     lines += [f"p_k{i} {k:.9e}" for i, k in enumerate(k_p)]
     lines += [f"n_k{i} {k:.9e}" for i, k in enumerate(k_n)]
-    misfit = {}
+    misfit, scales = {}, {}
     for half, name in ((0, "p"), (1, "n")):
-        scale, misfit[name] = code_law(runs["table"], runs["code"], half)
-        lines += [f"{name}_scale_{c} {s:.9f}" for c, s in enumerate(scale)]
+        scales[name], misfit[name] = code_law(runs["table"], runs["code"], half)
+        lines += [f"{name}_scale_{c} {s:.9f}" for c, s in enumerate(scales[name])]
     Path(path).write_text("\n".join(lines) + "\n")
     residual = np.max(np.abs(np.polyval(k_p[::-1], v) - f))
-    return k_p, k_n, misfit, residual
+    return k_p, k_n, scales, misfit, residual
 
 
 def compile_model(folder):
@@ -135,7 +135,7 @@ def main():
         runs, (ring, spectra, noise_fit) = rings.result(), noise.result()
 
     params = folder / "gonbeat_model.txt"
-    k_p, k_n, misfit, residual = parameters(params, runs, noise_fit)
+    k_p, k_n, scales, misfit, residual = parameters(params, runs, noise_fit)
     binary = compile_model(folder)
     with ThreadPoolExecutor(2) as pool:
         loud = pool.submit(run_model, binary, folder / "noisy", params, False)
@@ -166,11 +166,13 @@ def main():
     print(f"cal_cycles_model = {figures['cal_cycles']:.0f}")
     print(f"model_code = {figures['code']:.0f}")
     print(f"cal_err_model = {figures['cal_err']:.0f}")
-    ratio = k_n[0] / k_p[0]
+    # the held-input counts against the frequencies at the model's code
+    code = int(figures["code"])
     worst = 0
     for mv in (-200, -100, 0, 100, 200):
         v = mv / 2000
-        expect = 32 * 4 * (ratio * np.polyval(k_p[::-1], -v) - np.polyval(k_p[::-1], v)) / F_CLK
+        expect = 32 * 4 * (scales["n"][code] * np.polyval(k_n[::-1], -v)
+                           - scales["p"][code] * np.polyval(k_p[::-1], v)) / F_CLK
         got = figures[f"counts_{mv}"]
         print(f"counts_{mv} = {got:.0f}")
         print(f"counts_{mv}_expected = {expect:.2f}")

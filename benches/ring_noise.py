@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 import math
 import sys
 from pathlib import Path
@@ -507,15 +506,3 @@ def report(corner, ring, noise, result):
     print(f"snr_pn_fit_db = {result['snr_fit']:.3f}")
     print(f"fom_db = {result['fom']:.3f}")
 
-
-def main():
-    corner = spicerun.corner()
-    folder = Path(spicerun.env("SIGNOFF_DIR"))
-    cells = Cells()
-    ring = sensitivities(cells, folder, corner["vdd"])
-    noise = spectra(cells, folder, corner["vdd"], corner["temp"], ring["vtune"])
-    report(corner, ring, noise, budget(ring, noise))
-
-
-if __name__ == "__main__":
-    spicerun.main_guard(main)
