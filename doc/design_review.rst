@@ -62,8 +62,8 @@ Review of the plan
      - phase noise budgeted at tt and without the tune network
      - serious
      - ring_noise at every corner with the latch and the tune network
-     - own row snr_pn (ring_noise) at every corner; row sndr once the model
-       is built
+     - own row snr_pn (ring_noise's measurement in the model bench) and
+       row sndr (model) at every corner
    * - DR7
      - small ring devices put a half 0.25 MHz off, beat_low fails
      - serious
@@ -215,7 +215,7 @@ Review of the revised plan
      - ring PMOS gate area (doubled); K raised 15 % through R1, as far as
        the drift row allows; a lower f0 with a double-edge mixer left as
        the reserve
-     - own row snr_pn; row sndr once the model is built
+     - own row snr_pn; row sndr (model) at every corner
    * - P3
      - the calibration deck is serial and at least 11 us: about 69
        CPU-minutes at tt

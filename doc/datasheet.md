@@ -1,0 +1,153 @@
+# gonbeat datasheet
+
+gonbeat is an open-loop ring-VCO analog-to-digital converter on IHP SG13G2
+for energy-harvesting sensor chips. It runs from the unregulated 0.70 to
+0.80 V harvester rail, with no boost and no regulator, from 0 to 70 C, and
+converts a differential input of +/-200 mV around 0.30 V over a 20 kHz band.
+Its output is four raw bitstreams at 10 MHz in the 1.2 V domain, registered
+by its logic; decimation is off-chip (the Python package dsp/ does it).
+
+## Block diagram
+
+```
+ VINP -> in_short -XP-> vco P (tune_net+ring_vco) -PH0-> dff_mix IP (CLK=R0)  -> fdc -> lvl_up -> FD0
+                                                     \-> dff_mix QP (CLK=R90) -> fdc -> lvl_up -> FD1
+ VINN -> in_short -XN-> vco N (same cell)          -PH0-> dff_mix IN (CLK=R0)  -> fdc -> lvl_up -> FD2
+                                                     \-> dff_mix QN (CLK=R90) -> fdc -> lvl_up -> FD3
+ VCM  ----------------> vco R (same cell: REF=1, TRIM=1000) -PH0=R0, PH90=R90 (replica quadrature taps)
+ CLK (10 MHz, 1.2 V) -> clock buffer (0.75 V) -> fdc;  CLK -> gonbeat_dig
+ FD[3:0] -> gonbeat_dig (1.2 V): cal_ctrl -> CAL, TRIM[3:0], DONE, ERR;  output register -> DOUT[3:0]
+```
+
+Each main ring runs at f_VCO, which falls as its input rises. The replica
+ring, the same drawn cell with its input on VCM, its trim at 1000 and its
+bleed leg on, runs at f_REF about 2 MHz below the mains at every corner.
+The flip-flop mixers sample each main ring's tap on the replica's 0 and 90
+degree taps, so each half gives two beat waves in quadrature at
+f_BF = f_VCO - f_REF. Each FDC samples its beat at 10 MHz and outputs a 1
+for every beat edge, so a half gives four counts a beat period. The
+converter's output is
+
+    D = (FD2 + FD3) - (FD0 + FD1)    each clock,
+
+which rises with VINP - VINN; 1 count a clock is f_CLK / 4 = 2.5 MHz of
+beat difference. The quantizer is first-order noise shaped: D is the first
+difference of the quantized phase difference of the two halves.
+
+## Pins
+
+| pin | direction | domain | function |
+|---|---|---|---|
+| VINP, VINN | analog in | 0.20 to 0.40 V | differential input, each VCM +/- 100 mV at full scale; each drives its main ring's R1 |
+| VCM | analog in | 0.30 V | input common mode from the sensor front end; the replica's input and the calibration short |
+| CLK | in | 1.2 V | 10 MHz sampling clock, rising edge samples |
+| RST_N | in | 1.2 V | active-low reset, asserted asynchronously; release it synchronously to CLK (see integration) |
+| DOUT[3:0] | out | 1.2 V | FD0..FD3 registered on the rising CLK edge, 0 in reset |
+| DONE | out | 1.2 V | high once the trim search has ended; DOUT is valid from then |
+| ERR | out | 1.2 V | high with DONE if the search saw a broken converter: a half that counts almost nothing, or the halves too far apart |
+| VDD | supply | 0.70 to 0.80 V | rings, mixers, FDCs, level shifter inputs (the harvester rail) |
+| VDDD | supply | 1.2 V +/- 10 % | level shifter outputs, input switches, logic |
+| VSS | ground | | one ground |
+
+Between the analog core (analog/gonbeat_core.sp) and the logic
+(rtl/gonbeat_dig.sv) run FD[3:0] (core to logic), TRIM[3:0] and CAL
+(logic to core). TRIM and CAL are 1.2 V signals on the gates of the tune
+networks' and the input switches' sg13_lv NMOS, so no down-shifter is
+needed.
+
+## Operating conditions
+
+| quantity | min | typ | max |
+|---|---|---|---|
+| VDD | 0.70 V | 0.75 V | 0.80 V |
+| VDDD | 1.08 V | 1.20 V | 1.32 V |
+| temperature | 0 C | 27 C | 70 C |
+| f_CLK | | 10 MHz | |
+| VCM | | 0.30 V | |
+| input, differential | -200 mV | | +200 mV |
+
+The corners judged are ss at 0.70 V and 0 C (ss_cold), tt at 0.75 V and
+27 C, ff at 0.80 V and 70 C (ff_hot), each with the 1.2 V rail at its
+corner's value; crossed corners (ss hot, ff cold and the others) are run by
+`make crossed`, outside CI.
+
+## Results
+
+RESULTS
+
+## Calibration sequence
+
+After RST_N rises, the logic holds CAL high, which ties both main rings'
+inputs to VCM through in_short, and sets TRIM to 1000. For each trim bit
+from the MSB down it waits 3 clocks for the tune network to settle, counts
+the ones on FD[3:0] over 16 clocks (0 to 64), and clears the bit if the
+count is above the threshold 26, else keeps it; then it sets the next bit.
+The count is 12.8 counts a MHz of the two halves' beat sum, so the search
+parks the beat centre near 2.0 MHz; the threshold is half a trim step above
+the centre, floor(12.8 x (2.0 + 0.21 / 2)), because the largest trim step
+measured is 0.21 MHz. After the fourth decision it releases CAL and raises
+DONE, 80 clocks after reset on every corner run. ERR rises with DONE when a
+half counted fewer than 2 in any step, the halves differed by more than 5
+counts, or the last count was outside 8 to 48. A TRIM code step is 0.08 to
+0.21 MHz of beat depending on corner and code.
+
+The replica's bleed leg sets the beat centre near 1.85 MHz at code 1000 at
+every corner, whatever f_REF does (13.3 MHz at ss_cold, 22.7 MHz at tt, 36.0
+MHz at ff_hot in the model bench's runs), because its share of the ring
+frequency is fixed by a resistor and a capacitor alone. The trim only covers
+what is left, R and C spread, VCM and ring mismatch.
+
+## Input impedance and the driver
+
+Each input drives its main ring's tune network: R1 (110.4 kohm at code
+1000, rppd) from the input, through the input switch (5 um NMOS, a few
+hundred ohm), to the ring's VTUNE node. VTUNE sits at 0.23, 0.31 and 0.41 V
+at ss_cold, tt and ff_hot (ring_noise's operating point in the model
+bench), so at VCM each input carries a DC current (VIN - VTUNE) / R1 of
++0.7 uA into the pin at ss_cold to -1.0 uA at ff_hot; the small-signal load
+is about 110 kohm to a low-impedance node.
+
+A driver with output impedance Rs adds to R1 and scales the gain by
+R1 / (R1 + Rs): 1 kohm (the benches' source) costs 0.9 %, and a difference
+between the P and N drivers' impedances is a gain imbalance between the
+halves, which lets the even-order terms of the V-to-f curve through to D.
+The driver's noise adds to the input; the benches' 1 kohm adds 4 nV/rt(Hz),
+against the tune network's 117 to 128 nV/rt(Hz) at 1 kHz input-referred.
+During calibration VCM carries both rings' input currents through the
+shorting switches; it should be a low-impedance reference (the benches
+drive it through 1 kohm).
+
+## Changes from the published design
+
+gonbeat adapts the replica-VCO beat-frequency converter of V. Nguyen, F.
+Schembari and R. B. Staszewski, "A Deep-Subthreshold Variation-Aware 0.2-V
+Open-Loop VCO-Based ADC", IEEE Journal of Solid-State Circuits, 2022.
+
+| published design | gonbeat | reason |
+|---|---|---|
+| 0.2 V supply, deep subthreshold (section II.B) | 0.75 V (0.70 to 0.80 V) | sg13_lv has a single threshold near 0.5 V: at 0.2 V its rings would not run, and a low-threshold flavour is not in the kit |
+| 35 MHz FDC clock (section II.D) | 10 MHz | at 0.70 V and 0 C the FDC's StrongARM and the mixer flip-flops need more than the 14 ns that half a 35 MHz period leaves (resolution rows fdc_res_margin, mixer_margin); 10 MHz also keeps the FDCs' and the logic's power low |
+| 160 kHz band | 20 kHz | a sensor signal band; with the 10 MHz clock the oversampling ratio is 250 (109 in the published design), which the first-order shaped quantizer needs for 54 dB |
+| XOR phase-detector mixer matrix with passive interpolation and phase folding (sections IV, V.A to V.C) | one D flip-flop mixer per beat phase, clocked by the replica's 0 and 90 degree taps | a flip-flop samples, so no sum-frequency product reaches the FDCs and no RC filter is needed; two quadrature phases a half, not 16 folded to 4 |
+| a replica with a slightly larger gain sets f_REF above the mains (section II.C) | the replica is the same drawn cell with a bleed leg that puts f_REF about 2 MHz below the mains | one cell placed three times; the bleed current sets the beat centre by G_b / (16 C) at every corner |
+| fixed tune networks | a 4-bit R1/R2 trim of the mains and a start-up search in logic | the beat centre must stay 1.5 to 2.5 MHz over corners and mismatch so the FDC neither overflows nor loses resolution |
+
+The ring-pair offset is not trimmed: the trim sets the beat centre of the
+two halves' sum. The untrimmed P-N offset, f_P - f_N at code 1000 over ten
+mismatch samples a corner (beat_mc), is in the results.
+
+## Integration
+
+- RST_N is not synchronised inside the block; the flow timed its release
+  against CLK (removal slack in the flow's report). Drive it from a
+  register on CLK, or add a synchroniser.
+- The outputs are registered on CLK; the flow assumed 20 ns of external
+  delay at DOUT, DONE and ERR and 0.35 pF on each TRIM line inside the
+  macro.
+- The decimation is off-chip: dsp/ holds a second-order CIC (ratio 64 gives
+  156.25 kHz) and the SNDR measurement; `python3 -m dsp FILE --fin HZ
+  --band HZ --ratio 64` reads a bitstream file of DOUT.
+
+## Plots
+
+PLOTS
