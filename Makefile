@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest converter converter-lowrail crossed ctrl flow model model-case layout reduced clean
+.PHONY: all test pytest converter converter-lowrail crossed ctrl flow model model-case layout reduced plots clean
 
 all: test
 
@@ -56,6 +56,12 @@ layout:
 reduced: layout
 	$(SIGNOFF) extract signoff/vco.toml vco
 	python3 layout/reduce.py build/extracted/vco.spice build/layout/vco_reduced.spice
+
+# the datasheet's plots in doc/plots from the run folders in RUN, e.g.
+# make plots RUN="build/m_ss_cold build/m_ff_hot build/signoff/gonbeat.sim.model"
+RUN ?= build/signoff/gonbeat
+plots:
+	status=0; for plot in vto_f spectrum calibration; do python3 doc/plots/$$plot.py $(RUN) || status=1; done; exit $$status
 
 clean:
 	rm -rf build
