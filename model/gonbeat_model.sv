@@ -168,8 +168,15 @@ module gonbeat_model (
   int seed;
   real t_edge, t_base;
 
-  // a new parameter set from time t on: the rings start over at phase zero
-  task automatic restart(input string file);
+  function automatic void reseed(input longint unsigned value);
+    rng = 64'h9e3779b97f4a7c15 ^ value;
+    have_spare = 0;
+  endfunction
+
+  // a new parameter set and noise seed from now on: the rings start over at
+  // phase zero
+  task automatic restart(input string file, input longint unsigned seed_value);
+    reseed(seed_value);
     load(file);
     init_flicker();
     start_p += $realtime * 1e-9;
@@ -185,7 +192,7 @@ module gonbeat_model (
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     quiet = $test$plusargs("quiet");
     load(path);
-    rng = 64'h9e3779b97f4a7c15 ^ longint'(seed);
+    reseed(longint'(seed));
     init_flicker();
 
     // replica: R0 rises at k / f_REF, R90 a quarter period later; each

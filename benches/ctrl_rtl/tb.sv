@@ -176,9 +176,7 @@ module tb;
     string path;
     write_case(name, path);
     core.quiet = case_quiet;
-    core.rng = 64'h9e3779b97f4a7c15 ^ {32'(seed), 32'(case_noise)};
-    core.have_spare = 0;
-    core.restart(path);
+    core.restart(path, {32'(seed), 32'(case_noise)});
     drive_fd(case_fd);
   endtask
 
