@@ -46,9 +46,12 @@ is some 5 % smaller than its neighbours. Beat by code, MHz:
 The controller's threshold follows from the largest step, 0.21 MHz:
 floor(12.8 x (2.0 + 0.21 / 2)) = 26. A bit is cleared once the whole-number
 count passes 26.5, and the search stops up to one step below that point, so
-the final beat error is centred. The ctrl_rtl bench sweeps step laws of
-0.08, 0.13 and 0.19 MHz a code with weight errors and pair offsets up to
-0.2 MHz: worst final error 0.247 MHz against the 0.3 MHz budget.
+the final beat error is centred. The ctrl_rtl bench, around the
+real-number model, sweeps f_REF from 13.8 to 38.8 MHz, the beat at code
+1000 from 1.45 to 2.55 MHz, the measured step laws 10 % either way with
+weight errors, and pair offsets up to 0.4 MHz: worst final error 0.256 MHz
+(f_REF 38.8 MHz) against the 0.3 MHz budget. A scratch sweep of 7260 such
+cases found no worse.
 
 ## Input gain
 
@@ -194,8 +197,8 @@ at its on-bias, the tune network's from .noise referred to VIN and times K
 part uses Gamma_rms of a 16-node ring (Hajimiri and Lee, "A General Theory
 of Phase Noise in Electrical Oscillators"). SNR_pn is (K A)^2 / 2 over the
 integral of both rings' S_f from 76 Hz (2^17 clocks at 10 MHz) to 20 kHz,
-A = 0.1414 V. The fit S_f(f) = a / f + b is what the real-number model will
-use.
+A = 0.1414 V. The fit S_f(f) = a / f + b is what the real-number model
+uses. ring_noise runs inside the model bench, which prints its figures.
 
 ring_noise at each corner (`signoff sim`, schematic ring, estimates from
 .noise):
@@ -509,6 +512,119 @@ of commit a449a82):
 The higher K gives two to three more counts at full scale. The low-rail run
 was not repeated on this netlist.
 
+## The real-number model
+
+model/gonbeat_model.sv models the analog core from CLK, CAL and TRIM to
+FD[3:0] in real numbers. Each main ring's phase integrates
+
+    f(v, code) = scale(code) (k0 + k1 v + k2 v^2 + k3 v^3) + f_flicker(t)
+
+plus a random walk of variance (b / 2) dt for the white part, where v is
+its input less VCM (VCM while CAL is high, as in_short does). f_flicker is
+a bank of sixteen Lorentzians, three a decade from 10 Hz, each of variance
+a ln r, which sum to a / f between their corners. The replica's phase is
+f_REF t: R0 rises at k / f_REF and R90 a quarter period later, and at each
+edge its mixers take the main rings' PH0 (high in the first half of a
+cycle), so a beat edge moves to the next replica edge, as the flip-flops
+move it. The FDCs sample on CLK's rising edge and compare with the last
+sample. The phase is advanced at every replica edge and every CLK edge.
+
+The model bench (benches/model.py, every corner) makes its parameters
+from block runs at the same corner: the replica at code 1000 and the
+controller's search on transistors (benches/trim.py), a sweep of the P
+ring through in_short at the code found (nine inputs, VCM +/- 100 mV), a
+cubic fitted to it, a quadratic in the code through the codes that the
+search measured for scale(code), and ring_noise's fit S_f = a / f + b (an
+estimate from .noise, labelled as one in ring_noise's lines). Then
+cal_ctrl calibrates the model, the model holds five inputs (32 clocks and
+2048 clocks each), and a 4.96 kHz, -20 dBV differential sine runs for
+2^17 + 128 clocks, with noise (seed 1) and without. dsp decimates by 64
+(156.25 kHz, 2048 samples, the tone on bin 65) and measures.
+
+Before its SNDR is believed the bench checks the model against the
+transistors: its 32-clock counts at the five inputs within 1.5 counts of
+the transistors' frequencies at the model's code, and the SNR of the
+model's phase read without quantization (4 times the two rings' phase
+difference a clock, through the same decimation) within 1.5 dB of
+ring_noise's fit integrated over the same bins. kvco_err_pct compares the
+model's differential K, from its 2048-clock counts at +/-200 mV, with the
+transistors' from the sweep.
+
+MODEL_TABLE
+
+The model's phase read without quantization lands within 0.8 dB of the
+fit over the same bins, above it at tt and below it at ss_cold and ff_hot
+(session runs): one seeded record of 13 ms holds few cycles of the lowest
+flicker bins, so a spread of that order is expected; a longer record or
+other seeds were not run.
+
+Neither stretch row is met: sndr_60 misses by 0.7 to 3.6 dB and sndr_40k
+at ss_cold and ff_hot. Over 40 kHz the quantization itself is near 54 dB:
+dsp's tests found an ideal beat quantizer with 4.1 MHz/V a half at 51.2 dB
+over 40 kHz with its error tonal (HD7 at -54.5 dBc), 65.7 dB over 20 kHz.
+
+A circuit fault that moves the model's figures (the second planted circuit
+fault): two slips were tried, each in a copy, model bench at ff_hot.
+
+| slip | K at ff_hot | model sndr | snr_pn | caught |
+|---|---|---|---|---|
+| none (session run) | 9.06 MHz/V | 56.42 dB | 57.50 dB | - |
+| in_short pass switches at 0.15 um for 5 um | 8.60 MHz/V | 55.69 dB | 57.50 dB | no |
+| R1's fixed segment 1.5 times too long | 6.26 MHz/V | 54.55 dB | 54.38 dB | by snr_pn |
+
+The narrow pass switch raised k3 from 0.21 to 3.8 MHz/V^3 (THD -64 dBc)
+and cost only 0.7 dB. R1's long segment cost K a third and 1.9 dB of the
+model's SNDR, short of the sndr row but past snr_pn's; it is the planted
+fault r1_fixed_segment_long (fails spec:snr_pn, the row that the model
+bench prints from ring_noise's measurement).
+
+## Decimation and SNDR measurement
+
+dsp/ reads the FD bitstream file (a header with f_CLK and the clock count,
+then one line of four bits a clock; a short, long or garbled file is an
+error naming its line), forms D, decimates it with a second-order CIC
+(gain 1, the two fill outputs dropped) and measures a tone: a 4-term
+Blackman-Harris window (sidelobes under -92 dB), the signal and each
+harmonic +/-5 bins, noise from the sixth bin to the band edge with the
+floor under the tones interpolated from clean bins nearby, harmonics 2 to
+9 folded into 0 to fs/2 counted as distortion where they land in band.
+Given the input's phase, a tone more than 90 degrees off is an inverted
+polarity and an error. tests/test_dsp.py (53 tests, about 4 s) checks it
+on bitstreams from an ideal beat quantizer with known white noise added:
+42.26 dB measured against 42.38 dB expected at 0.04 counts rms, 48.34
+against 48.33, 53.81 against 54.08, 39.69 against 39.72 over 40 kHz; a
+doubled noise power reads 3.1 dB lower, outside the +/-1 dB tolerance.
+
+## The logic and its flow
+
+rtl/gonbeat_dig.sv holds cal_ctrl and the output register (DOUT = FD a
+clock later, 0 in reset). flow/ runs it through the kit's stock OpenROAD
+flow (ORFS, ihp-sg13g2) with the slow (1.08 V, 125 C) and fast (1.32 V,
+-40 C) Liberty as its corners, 35 % utilisation, clock tree leaves of 8,
+the tracks at 0.48 / 0.42 um and no decap fill. The SDC holds CLK at
+100 ns, FD arriving up to 65 ns after the rising edge (the FDCs move FD
+after falling edges, plus 15 ns allowed for the clock buffer, flip-flop,
+XOR and lvl_up), RST_N and the outputs at 20 ns, 0.35 pF on each TRIM
+line and 5 % derate both ways. benches/ctrl_flow/run.sh (session run,
+signoff sim) gave 320 cells (31 flip-flops), a 142 um square die,
+0 violations (65 in the first routing iteration), setup and hold slack of
+33.03 and 0.351 ns at the slow corner, 34.06 and 0.121 ns at the fast one
+(removal from RST_N), in about 1.5 CPU-minutes. The flow's `make lvs`
+fails as installed and is left out; its KLayout DRC, run once by hand,
+reports only metal density and coverage rules over the bare block. The
+slack uses the flow's one nominal RC set at both corners.
+
+RST_N is not synchronised in the block: the SDC assumes a register on
+CLK releases it. The controller bench (ctrl_rtl) now runs gonbeat_dig
+against the model: 89 cases, each a parameter set scaled from the model's
+tt set, every decision checked against a reference search from the fd
+that the logic sees, DONE at edge 80, ERR as the case expects, and the
+beat centre within 2.0 +/- 0.3 MHz where ERR is low; its reset test checks
+every output for X or Z in reset and 110 edges after. The planted logic
+fault (the decision compare `>=` for `>`) made 29 cases fail, all on the
+reference search; the beat check alone would not have caught it (0.256 MHz
+worst).
+
 ## Failures and fixes
 
 1. **Tap inverter could not take the ring's swing.** Symptom: the tap never
@@ -652,15 +768,44 @@ was not repeated on this netlist.
     stopped with "the switch row is wider than the cell". Cause: the R1 LSB
     switch at 31.2 um needs an eighth finger. Fix: 3.5 / 7 / 14 / 28 um,
     about a tenth of each segment at ff_hot.
+32. **Icarus took no array into a function.** Symptom: "Subroutine ports
+    with unpacked dimensions are not yet supported" for the model's
+    coefficient arrays. Fix: one function a ring on the module's arrays.
+33. **Parameter names compared as strings read nothing.** Symptom: vvp
+    stopped with "%cmp/u operand width mismatch" on every parameter line.
+    Cause: $fscanf's %s into a string variable and a case on it. Fix: the
+    name read into a 16-character vector.
+34. **The model's noise looked 1.9 dB low.** Symptom: the model's phase
+    read without quantization gave 60.5 dB where ring_noise's fit gave
+    58.6 dB. Cause: the fit was integrated from 76 Hz, the measurement
+    counts noise only above its lowest bins (some 400 Hz), and a third of
+    the in-band flicker lies below. Fix: the fit over the measurement's own bins.
+35. **Held-input counts judged at the wrong code.** Symptom: at ss_cold
+    the model's counts read 1.1 from the transistors'. Cause: the model
+    calibrated to code 1011, the transistors' search to 1010 (a count on
+    the threshold, with noise), and the check took the transistors' code.
+    Fix: the expectation at the model's code through scale(code).
+36. **A controller case changed with its place in the list.** Symptom:
+    the listed miss and one worst case did not repeat once placed in the
+    bench. Cause: the model's noise ran on through every case. Fix: each
+    case restarts the model with its own seed.
+37. **CIC through BLAS on every core.** Symptom: cic2 took 0.12 CPU-s on
+    several cores for half a million samples. Cause: a matrix-vector
+    product through multithreaded BLAS. Fix: element-wise products and
+    sums, 0.004 s on one thread.
 
 ## Open limits
 
 - A ring that starts five to seven clocks into the first counting window
   loses fewer counts than the halves' difference limit must allow, so ERR
-  stays low while the first decision is wrong (up to +0.55 MHz of final
-  beat error in the controller bench's sweep, 58 to 135 of about 3100 late
-  starts a corner). The controller bench keeps one such case as a listed
-  miss. start_ic bounds the ring's start to 1 us from any state.
+  stays low while the first decision is wrong (up to +0.46 MHz of final
+  beat error on the model, 236 of 930 late starts of the N ring in a
+  scratch sweep at tt; other corners were not swept). The controller bench
+  keeps one such case as a listed miss. start_ic bounds the ring's start
+  to 1 us from any state.
+- The stretch rows sndr_60 and sndr_40k are not met (The real-number
+  model).
+- RST_N must be released by a register on CLK (The logic and its flow).
 - Both halves aliased in their mixers agree with each other, so ERR stays
   low; the alias rule (f_REF >= 13 MHz at ss_cold, beat <= 3.5 MHz) is what
   prevents it.
