@@ -6,8 +6,10 @@ IHP SG13G2. It runs unregulated from the 0.70 to 0.80 V harvester rail, from
 f_REF about 2 MHz below the two main rings at every corner, flip-flop mixers
 turn each main ring into a beat of a few MHz in quadrature, and XOR FDCs
 count the beat edges at 10 MHz. Level shifters pass the four FDC bitstreams
-to the 1.2 V logic, where a start-up search (cal_ctrl) sets a 4-bit trim of
-both tune networks. Decimation is off-chip.
+to the 1.2 V logic (gonbeat_dig), where a start-up search (cal_ctrl) sets a
+4-bit trim of both tune networks and a register passes the bitstreams out.
+Decimation is off-chip, in the Python package dsp/. The datasheet is
+doc/datasheet.md.
 
 ## Block diagram
 
@@ -17,8 +19,8 @@ both tune networks. Decimation is off-chip.
  VINN -> in_short -XN-> vco N (same cell)          -PH0-> dff_mix IN (CLK=R0)  -> fdc -> lvl_up -> FD2
                                                      \-> dff_mix QN (CLK=R90) -> fdc -> lvl_up -> FD3
  VCM  ----------------> vco R (same cell: REF=1, TRIM=1000) -PH0=R0, PH90=R90 (replica quadrature taps)
- CLK (10 MHz, 1.2 V) -> clock buffer (0.75 V) -> fdc;  CLK -> cal_ctrl
- FD[3:0] -> cal_ctrl (1.2 V): CAL -> in_short; TRIM[3:0] -> vco P, vco N; DONE, ERR
+ CLK (10 MHz, 1.2 V) -> clock buffer (0.75 V) -> fdc;  CLK -> gonbeat_dig
+ FD[3:0] -> gonbeat_dig (1.2 V): cal_ctrl -> CAL, TRIM[3:0], DONE, ERR; output register -> DOUT[3:0]
 ```
 
 The converter output is D = count(FD2, FD3) - count(FD0, FD1), which rises
@@ -73,8 +75,11 @@ drawn vco (signoff/vco.toml, same run): DRC clean, LVS match, 20,187 um2,
 
 ## Set-up and the two commands
 
-The project needs a machine with ngspice, Icarus Verilog, Yosys, KLayout's
-Python module, the IHP SG13G2 kit under $PDK_ROOT and `signoff` on PATH.
+The project needs a machine with ngspice, Icarus Verilog, Yosys, OpenROAD
+with OpenROAD-flow-scripts under $FLOW_HOME, KLayout's Python module, the
+IHP SG13G2 kit under $PDK_ROOT and `signoff` on PATH; .ci/run checks each
+and installs the Python packages of requirements.txt (numpy, pytest, and
+matplotlib for the plots).
 `signoff` is the sign-off tool that the project needs: it runs the benches
 at the corners of signoff/gonbeat.limits.toml and holds each figure to its
 row. Its last line is the verdict, and only SIGNOFF PASS is signed off.
@@ -84,10 +89,15 @@ signoff/pending, which .ci/run prints before and after the run.
     bash .ci/run          # installs what it uses, then runs the tests: make test
     make converter        # the whole converter at the typical corner, prints its figures
 
-`make test` runs `signoff run` on every configuration in signoff/. Other
-targets run what CI does not: `make converter-lowrail` (the converter at
-ss_cold with the 1.2 V rail at 1.08 V) and `make crossed` (each block's
-shortest bench at the crossed corners of benches/crossed/crossed.toml).
+`make test` runs dsp's tests (pytest, which prints how many passed and
+failed) and then `signoff run` on every configuration in signoff/; either
+failing fails it. Other targets run what CI does not: `make model` (the
+model bench at tt), `make flow` (gonbeat_dig through the OpenROAD flow into
+build/flow), `make converter-lowrail` (the converter at ss_cold with the 1.2
+V rail at 1.08 V), `make crossed` (each block's shortest bench at the
+crossed corners of benches/crossed/crossed.toml), `make plots RUN=folder`
+(the datasheet's plots from a run's folders) and `make model-case` (the
+model's tt parameters for the controller bench, tests/cases/model_tt.txt).
 
 ## Bench run times
 
@@ -105,10 +115,12 @@ deck at its slowest corner.
 | beat_mc, one sample | 1.7 | 1.5 | 3.4 | 30 | ff_hot also runs the search at 0.70 V and 0 C |
 | vco_inl | 3.1 | 5.9 | 4.7 | 3 | ss_cold runs the 1.08 V rail case too |
 | vco_start | 2.0 | not timed | 4.1 | 3 | quasi-static supply rise |
-| ring_noise | 9.5 | 6.7 | 11.9 | 3, and 3 for its planted fault | 56 decks a corner, every ring device |
+| model | 12.4 | 12.3 | 17.3 | 3, and 6 for its two planted circuit faults | ring_noise's 56 decks (about 10 CPU-minutes), the search and sweep of one ring, two model runs in Icarus of about 1 to 1.5 CPU-minutes each |
 | mixer_res, one sample | 1.1 | 1.1 | 1.0 | 15 | tt and ff_hot timed on the schematic vco |
 | fdc_res, one sample | 1.7 | 2.1 | 1.6 | 15 | |
-| ctrl_rtl | under 0.1 | - | - | 1 | RTL, no corners |
+| ctrl_rtl | under 0.1 | - | - | 2 | RTL around the model, no corners; once more for the logic fault |
+| ctrl_flow | 1.5 | - | - | 1 | the OpenROAD flow, no corners |
+| dsp's tests (pytest) | under 0.1 | - | - | 1 | 53 tests |
 | signoff/vco.toml, row vco_beat | 1.5 | 1.1 | 2.2 | 1 | plus DRC, LVS, extraction and the layout fault, about 2 minutes |
 | crossed corners (`make crossed`) | 41 in all | | | not in CI | six corners: vco_start, beat_mc, mixer_res, fdc_res |
 
@@ -126,9 +138,12 @@ ring device.
 | path | what |
 |---|---|
 | analog/ | one block a file: tune_net, ring_vco, vco, in_short, dff_mix, saff, fdc, lvl_up, gonbeat_core |
-| rtl/cal_ctrl.sv | the start-up trim search (1.2 V logic) |
-| benches/ | converter, beat_mc, vco_inl, ring_noise (command benches on benches/spicerun.py and benches/trim.py), vco_start, mixer_res, fdc_res (decks), ctrl_rtl (controller bench), drivers.sp (1.2 V drivers), crossed/ (crossed corners) |
+| rtl/ | cal_ctrl.sv (the start-up trim search) and gonbeat_dig.sv (the 1.2 V logic top with the output register) |
+| model/gonbeat_model.sv | the real-number model of the analog core |
+| dsp/ | second-order CIC decimation of D and the SNDR measurement (Python; `python3 -m dsp FILE --fin HZ --band HZ --ratio 64`) |
+| flow/ | gonbeat_dig's configuration for the kit's stock OpenROAD flow |
+| benches/ | converter, beat_mc, vco_inl, model (command benches on benches/spicerun.py and benches/trim.py; the model bench runs benches/ring_noise.py's measurement and model/tb.sv), vco_start, mixer_res, fdc_res (decks), ctrl_rtl (controller bench around the model), ctrl_flow (the flow script), drivers.sp (1.2 V drivers), crossed/ (crossed corners) |
 | signoff/ | gonbeat.limits.toml (the locked copy), gonbeat.toml (benches and own rows), vco.toml (the drawn cell), pending |
 | layout/ | vco.py draws the vco cell (`make layout`, build/layout/vco.gds, never committed); reduce.py merges the fingers of Magic's extraction into the netlist that the benches simulate (`make reduced`, build/layout/vco_reduced.spice); plot.py draws doc/plots/vco_layout.png |
-| tests/faults/ | planted faults, each a patch applied to a copy by signoff |
-| doc/ | design-notes.md (sizing runs, each failure with its cause and fix), design_review.rst (the review table) |
+| tests/ | test_dsp.py (dsp's tests), cases/ (the model's tt parameters, generated by `make model-case`), faults/ (planted faults, each a patch applied to a copy by signoff) |
+| doc/ | datasheet.md, design-notes.md (sizing runs, each failure with its cause and fix), design_review.rst (the review table), plots/ (the datasheet's plots and the scripts that draw them) |
