@@ -42,7 +42,7 @@ Review of the plan
      - feedforward resistors and cross latch sized so that the latched
        state is unstable at every corner; ERR from each half's count
      - rows start_ic, start_ramp (vco_start, every corner); ctrl_rtl cases
-       with fd held at 0; own row cal_err
+       with fd held at 0 and with a dead ring in the model; own row cal_err
    * - DR4
      - a bench search from exact frequencies is not the controller's
        rounded count, and can land a step away
@@ -145,8 +145,8 @@ Review of the first cut
      - serious
      - stronger feedforward and latch; ERR from each half's count and from
        the halves' difference
-     - rows start_ic, start_ramp at every corner; ctrl_rtl cases dead half,
-       aliased half, late ring
+     - rows start_ic, start_ramp at every corner; ctrl_rtl cases (gonbeat_dig
+       around the real-number model) dead half, aliased half, late ring
    * - R3
      - the noise estimate read one point and misjudged the in-band flicker
        by some 15 dB
