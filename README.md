@@ -111,10 +111,10 @@ deck at its slowest corner.
 
 | bench | tt | ss_cold | ff_hot | runs a CI run | note |
 |---|---|---|---|---|---|
-| converter | 60.5 | not timed | 73.3 | 3 | one calibration deck (9.6 us, about 20 CPU-minutes at tt) and five 3.56 us DC steps that start at DONE; tt and ff_hot timed before the tune network's last change |
+| converter | 60.5 | 46.7 | 73.3 | 3 | one calibration deck (9.6 us, about 20 CPU-minutes at tt) and five 3.56 us DC steps that start at DONE; tt and ff_hot timed before the tune network's last change; ss_cold took 20 minutes of wall time |
 | beat_mc, one sample | 1.7 | 1.5 | 3.4 | 30 | ff_hot also runs the search at 0.70 V and 0 C |
 | vco_inl | 3.1 | 5.9 | 4.7 | 3 | ss_cold runs the 1.08 V rail case too |
-| vco_start | 2.0 | not timed | 4.1 | 3 | quasi-static supply rise |
+| vco_start | 2.0 | 1.3 | 4.1 | 3 | quasi-static supply rise |
 | model | 12.4 | 12.3 | 17.3 | 3, and 6 for its two planted circuit faults | ring_noise's 56 decks (about 10 CPU-minutes), the search and sweep of one ring, two model runs in Icarus of about 1 to 1.5 CPU-minutes each |
 | mixer_res, one sample | 1.1 | 1.1 | 1.0 | 15 | tt and ff_hot timed on the schematic vco |
 | fdc_res, one sample | 1.7 | 2.1 | 1.6 | 15 | |
