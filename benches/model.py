@@ -13,6 +13,7 @@ import ring_noise  # noqa: E402
 import spicerun  # noqa: E402
 import trim  # noqa: E402
 from dsp import cic2, cic2_centre, d_from_fd, measure, read_fd  # noqa: E402
+from dsp.spectrum import blackman_harris  # noqa: E402
 
 F_CLK = 10e6
 RATIO = 64
@@ -24,7 +25,7 @@ CYCLES = RATIO * (POINTS + 2)                     # cic2 drops its two fill outp
 SEED = 1
 SWEEP = (0.0, -0.100, -0.075, -0.050, -0.025, 0.025, 0.050, 0.075, 0.100)
 COUNT_SLACK = 1            # counts: the model's 32-cycle count against round(prediction)
-NOISE_SLACK_DB = 1.5       # ideal readout against ring_noise's fit over the same bins
+NOISE_SIGMAS = 3           # the ideal readout's bins against ring_noise's fit, one record
 SOURCES = ["model/gonbeat_model.sv", "rtl/cal_ctrl.sv", "benches/model/tb.sv"]
 
 
@@ -90,14 +91,14 @@ def compile_model(folder):
     return binary
 
 
-def run_model(binary, folder, params, quiet):
+def run_model(binary, folder, params):
     """One model run: calibration, held inputs, then the sine; its printed
     figures and the paths of the FD record and the ideal readout."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     args = ["vvp", "-N", str(binary), f"+gonbeat_model={params}", f"+fd={folder / 'fd.txt'}",
             f"+ideal={folder / 'ideal.txt'}", f"+cycles={CYCLES}", f"+amplitude={AMPLITUDE}",
-            f"+fin={F_IN!r}", f"+seed={SEED}"] + (["+quiet"] if quiet else [])
+            f"+fin={F_IN!r}", f"+seed={SEED}"]
     done = subprocess.run(args, capture_output=True, text=True, cwd=folder)
     (folder / "model.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or "FATAL" in done.stdout or "sine_cycles" not in done.stdout:
@@ -126,6 +127,21 @@ def fit_snr(noise_fit, gain, low, high):
     return 10 * math.log10((gain * AMPLITUDE) ** 2 / 2 / (2 * inband))
 
 
+def noise_ratio(result, noise_fit, count):
+    """Mean over the noise bins of the ideal readout's power against both
+    rings' a / f + b through the decimation, and that mean's standard
+    deviation for one record (each bin exponential, neighbours correlated
+    through the window)."""
+    bins = np.array(result["noise_bins"])
+    f = bins * result["bin_hz"]
+    droop = (np.sin(np.pi * f * RATIO / F_CLK) / (RATIO * np.sin(np.pi * f / F_CLK))) ** 4
+    expect = result["bin_hz"] * (4 / F_CLK) ** 2 * 2 * (noise_fit["a"] / f + noise_fit["b"]) * droop
+    weight = blackman_harris(count) ** 2
+    rho = np.abs(np.fft.fft(weight)) / weight.sum()
+    spread = np.abs(bins[:, None] - bins[None, :])
+    return float(np.mean(result["power"][bins] / expect)), math.sqrt(np.sum(rho[spread] ** 2)) / len(bins)
+
+
 def main():
     corner = spicerun.corner()
     folder = Path(spicerun.env("SIGNOFF_DIR"))
@@ -137,10 +153,7 @@ def main():
     params = folder / "gonbeat_model.txt"
     k_p, k_n, scales, misfit, residual = parameters(params, runs, noise_fit)
     binary = compile_model(folder)
-    with ThreadPoolExecutor(2) as pool:
-        loud = pool.submit(run_model, binary, folder / "noisy", params, False)
-        quiet = pool.submit(run_model, binary, folder / "quiet", params, True)
-        (figures, fd_path, ideal_path), (quiet_figures, quiet_fd, _) = loud.result(), quiet.result()
+    figures, fd_path, ideal_path = run_model(binary, folder / "noisy", params)
 
     # block runs
     print(f"model at {corner['name']}: transistor block runs (replica, search, sweep of the P ring through "
@@ -186,13 +199,14 @@ def main():
     phase = input_phase()
     out = measure(record(fd_path), fs, F_IN, 20e3, input_phase=phase)
     wide = measure(record(fd_path), fs, F_IN, 40e3, input_phase=phase)
-    clean = measure(record(quiet_fd), fs, F_IN, 20e3, input_phase=phase)
     ideal = measure(cic2(np.loadtxt(ideal_path), RATIO), fs, F_IN, 20e3, input_phase=phase)
     expect = fit_snr(noise_fit, kvco_tran, ideal["noise_from_hz"], ideal["noise_to_hz"])
+    ratio, sigma = noise_ratio(ideal, noise_fit, POINTS)
     print(f"f_in_hz = {F_IN:.4f}")
-    print(f"sqnr_db = {clean['sndr_db']:.3f}")
     print(f"snr_ideal_readout_db = {ideal['sndr_db']:.3f}")
     print(f"snr_fit_same_bins_db = {expect:.3f}")
+    print(f"noise_ratio_db = {10 * math.log10(ratio):.3f}")
+    print(f"noise_ratio_bound_db = {10 * math.log10(1 + NOISE_SIGMAS * sigma):.3f}")
     print(f"thd_db = {out['thd_db']:.3f}")
     print(f"snr_db = {out['snr_db']:.3f}")
     print(f"sndr_40k_db = {wide['sndr_db']:.3f}")
@@ -201,9 +215,9 @@ def main():
     # the model's figures stand only on its quantization and noise floor
     if worst > COUNT_SLACK + 0.5:
         raise spicerun.SimError(f"the model's held-input counts are {worst:.2f} from the transistors' frequencies")
-    if abs(ideal["sndr_db"] - expect) > NOISE_SLACK_DB:
-        raise spicerun.SimError(f"the model's noise floor ({ideal['sndr_db']:.2f} dB) is not ring_noise's "
-                                f"({expect:.2f} dB over the same bins)")
+    if abs(ratio - 1) > NOISE_SIGMAS * sigma:
+        raise spicerun.SimError(f"the model's noise is {10 * math.log10(ratio):+.2f} dB from ring_noise's fit over "
+                                f"the measurement's bins, more than {NOISE_SIGMAS} standard deviations of one record")
 
 
 if __name__ == "__main__":

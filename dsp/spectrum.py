@@ -134,4 +134,6 @@ def measure(y, fs, f_in, band, input_phase=None, harmonics=9):
         "noise_from_hz": (LOWEST_NOISE_BIN - 0.5) * bin_hz,
         "noise_to_hz": (top + 0.5) * bin_hz,
         "bin_hz": bin_hz,
+        "power": power[:top + 1],
+        "noise_bins": sorted(clean),
     }

@@ -33,10 +33,13 @@ module gonbeat_model (
   longint unsigned rng;
 
   function automatic real uniform();
-    rng = rng ^ (rng << 13);
-    rng = rng ^ (rng >> 7);
-    rng = rng ^ (rng << 17);
-    return ((rng >> 11) + 0.5) / 9007199254740992.0;
+    longint unsigned z;
+    rng = rng + 64'h9e3779b97f4a7c15;
+    z = rng;
+    z = (z ^ (z >> 30)) * 64'hbf58476d1ce4e5b9;
+    z = (z ^ (z >> 27)) * 64'h94d049bb133111eb;
+    z = z ^ (z >> 31);
+    return ((z >> 11) + 0.5) / 9007199254740992.0;
   endfunction
 
   real spare;

@@ -209,6 +209,15 @@ def test_dc_offset_changes_nothing():
     assert plain["snr_db"] == pytest.approx(10 * math.log10(0.5 / white_in_band(1e-3, plain, FS)), abs=1.0)
 
 
+def test_noise_bins_hold_the_white_density():
+    noise_rms = 1e-3
+    result = measure(tone_record(55, OUTPUTS, FS, ((1.0, F_IN, 0.0),), noise_rms), FS, F_IN, 20e3)
+    bins = result["noise_bins"]
+    assert min(bins) >= 6 and all(abs(k - round(F_IN / result["bin_hz"])) > 5 for k in bins)
+    density = noise_rms**2 / (FS / 2)
+    assert np.mean(result["power"][bins]) / result["bin_hz"] == pytest.approx(density, rel=0.1)
+
+
 @pytest.mark.parametrize("kwargs, text", [
     (dict(f_in=25e3, band=20e3), "outside the band"),
     (dict(f_in=5e3, band=90e3), "above fs/2"),

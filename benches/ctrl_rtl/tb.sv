@@ -682,9 +682,12 @@ module tb;
     // A ring that starts a few edges into the first window loses fewer counts
     // than the rounding allows between the halves: ERR stays low, the MSB is
     // kept and the beat ends 0.46 MHz high. A listed miss: it fails and is
-    // printed as such, but does not count in failures.
+    // printed as such, but does not count in failures. Quiet, so that it
+    // shows the late start alone: with noise, one count either way can
+    // decide the first bit.
     corner_case(2, 2.46, 4);
-    case_off = 0.1;
+    case_quiet = 1;
+    case_off = 0.2;
     case_late_n = 7;
     listed_miss = 1'b1;
     run_case("late_n_window0_unseen", 1'b0, 0);

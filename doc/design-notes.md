@@ -538,25 +538,24 @@ search measured for scale(code), and ring_noise's fit S_f = a / f + b (an
 estimate from .noise, labelled as one in ring_noise's lines). Then
 cal_ctrl calibrates the model, the model holds five inputs (32 clocks and
 2048 clocks each), and a 4.96 kHz, -20 dBV differential sine runs for
-2^17 + 128 clocks, with noise (seed 1) and without. dsp decimates by 64
+2^17 + 128 clocks with noise (seed 1). dsp decimates by 64
 (156.25 kHz, 2048 samples, the tone on bin 65) and measures.
 
 Before its SNDR is believed the bench checks the model against the
 transistors: its 32-clock counts at the five inputs within 1.5 counts of
-the transistors' frequencies at the model's code, and the SNR of the
-model's phase read without quantization (4 times the two rings' phase
-difference a clock, through the same decimation) within 1.5 dB of
-ring_noise's fit integrated over the same bins. kvco_err_pct compares the
+the transistors' frequencies at the model's code, and the model's phase
+read without quantization (4 times the two rings' phase difference a
+clock, through the same decimation) against ring_noise's fit: the mean
+over the measurement's noise bins of each bin's power over the fit's
+within three standard deviations of one record. kvco_err_pct compares the
 model's differential K, from its 2048-clock counts at +/-200 mV, with the
 transistors' from the sweep.
 
 MODEL_TABLE
 
-The model's phase read without quantization lands within 0.8 dB of the
-fit over the same bins, above it at tt and below it at ss_cold and ff_hot
-(session runs): one seeded record of 13 ms holds few cycles of the lowest
-flicker bins, so a spread of that order is expected; a longer record or
-other seeds were not run.
+One record of 13 ms is one draw of the noise: at tt the model's SNDR over
+eight seeds ran from 57.6 to 59.5 dB (session runs, the model's tt
+parameters from CI); the bench uses seed 1 at every corner.
 
 Neither stretch row is met: sndr_60 misses by 0.7 to 3.6 dB and sndr_40k
 at ss_cold and ff_hot. Over 40 kHz the quantization itself is near 54 dB:
@@ -564,7 +563,8 @@ dsp's tests found an ideal beat quantizer with 4.1 MHz/V a half at 51.2 dB
 over 40 kHz with its error tonal (HD7 at -54.5 dBc), 65.7 dB over 20 kHz.
 
 A circuit fault that moves the model's figures (the second planted circuit
-fault): two slips were tried, each in a copy, model bench at ff_hot.
+fault): two slips were tried, each in a copy, model bench at ff_hot
+(session runs, with the model's first noise generator, failure 38).
 
 | slip | K at ff_hot | model sndr | snr_pn | caught |
 |---|---|---|---|---|
@@ -793,16 +793,38 @@ worst).
     several cores for half a million samples. Cause: a matrix-vector
     product through multithreaded BLAS. Fix: element-wise products and
     sums, 0.004 s on one thread.
+38. **A planted fault's run stopped on the model's noise check.** Symptom:
+    in CI (commit 0c53b10) the model bench under r1_fixed_segment_long
+    stopped at ss_cold: the model's phase read without quantization was
+    1.9 dB noisier than ring_noise's fit, against a 1.5 dB tolerance, so
+    signoff could not judge the fault. Cause: two. The model's xorshift64
+    generator, with Box-Muller on consecutive pairs, gave white noise whose
+    power over the band moved by some 16 % rms from seed to seed (eight
+    seeds at tt, white part alone), against about 5 % from splitmix64; and
+    an SNR compared with a fixed tolerance leans on the few lowest bins,
+    where one record holds little of the flicker. Fix: splitmix64, and the
+    check is now the mean over the noise bins of each bin's power over the
+    fit's (through the CIC's droop), held within three standard deviations
+    of one record (each bin exponential, neighbours correlated through the
+    window): at tt over eight seeds the mean moved -0.63 to +0.72 dB against
+    a band of -1.78 to +1.26 dB.
+39. **The listed late-start miss passed after the generator changed.**
+    Symptom: late_n_window0_unseen passed (the bench counts that as a
+    failure). Cause: its miss hung on one noise sequence: one count more in
+    the first window cleared the MSB, as it should. Fix: the case runs
+    quiet, with a pair offset of 0.2 MHz for 0.1, which shows the late
+    start alone: +0.46 MHz with no ERR.
 
 ## Open limits
 
 - A ring that starts five to seven clocks into the first counting window
   loses fewer counts than the halves' difference limit must allow, so ERR
   stays low while the first decision is wrong (up to +0.46 MHz of final
-  beat error on the model, 236 of 930 late starts of the N ring in a
-  scratch sweep at tt; other corners were not swept). The controller bench
-  keeps one such case as a listed miss. start_ic bounds the ring's start
-  to 1 us from any state.
+  beat error on the model; a scratch sweep at tt with the model's earlier
+  noise generator found 236 of 930 late starts of the N ring missing, and
+  other corners were not swept). The controller bench keeps one such case,
+  quiet, as a listed miss. start_ic bounds the ring's start to 1 us from
+  any state.
 - The stretch rows sndr_60 and sndr_40k are not met (The real-number
   model).
 - RST_N must be released by a register on CLK (The logic and its flow).
