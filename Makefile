@@ -47,9 +47,11 @@ flow:
 	rm -rf build/flow
 	SIGNOFF_DIR=build/flow bash benches/ctrl_flow/run.sh
 
-# the vco cell's GDS, build/layout/vco.gds
+# the vco cell's GDS, build/layout/vco.gds; the kit's PCell library writes
+# and deletes a fixed file in the temporary folder, so two layouts built at
+# once (planted faults) each get their own
 layout:
-	$(PYTHON_EXE) layout/vco.py
+	tmp=$$(mktemp -d) && TMPDIR=$$tmp $(PYTHON_EXE) layout/vco.py; status=$$?; rm -rf $$tmp; exit $$status
 
 # Magic's extraction of the vco with its fingers merged, which gonbeat's
 # benches simulate

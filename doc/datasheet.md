@@ -100,8 +100,8 @@ what is left, R and C spread, VCM and ring mismatch.
 ## Input impedance and the driver
 
 Each input drives its main ring's tune network: R1 (110.4 kohm at code
-1000, rppd) from the input, through the input switch (5 um NMOS, a few
-hundred ohm), to the ring's VTUNE node. VTUNE sits at 0.23, 0.31 and 0.41 V
+1000, rppd) from the input, through the input switch (a 5 um NMOS), to
+the ring's VTUNE node. VTUNE sits at 0.23, 0.31 and 0.41 V
 at ss_cold, tt and ff_hot (ring_noise's operating point in the model
 bench), so at VCM each input carries a DC current (VIN - VTUNE) / R1 of
 +0.7 uA into the pin at ss_cold to -1.0 uA at ff_hot; the small-signal load
@@ -112,7 +112,8 @@ R1 / (R1 + Rs): 1 kohm (the benches' source) costs 0.9 %, and a difference
 between the P and N drivers' impedances is a gain imbalance between the
 halves, which lets the even-order terms of the V-to-f curve through to D.
 The driver's noise adds to the input; the benches' 1 kohm adds 4 nV/rt(Hz),
-against the tune network's 117 to 128 nV/rt(Hz) at 1 kHz input-referred.
+against the tune network's own 117 to 128 nV/rt(Hz) at 1 kHz referred to
+the input (ring_noise, an estimate from .noise).
 During calibration VCM carries both rings' input currents through the
 shorting switches; it should be a low-impedance reference (the benches
 drive it through 1 kohm).

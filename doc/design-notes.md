@@ -814,6 +814,13 @@ worst).
     the first window cleared the MSB, as it should. Fix: the case runs
     quiet, with a pair offset of 0.2 MHz for 0.1, which shows the late
     start alone: +0.46 MHz with no ERR.
+40. **A planted fault's build failed in the kit's PCell library.** Symptom:
+    in CI (commit d28781f) r1_fixed_segment_long's `make reduced` stopped
+    in layout/vco.py with "No such file or directory:
+    '/tmp/via_stack_code_pre.py'". Cause: the PCell library writes that
+    file in the temporary folder and deletes it, and signoff built the two
+    circuit faults' layouts at once. Fix: `make layout` gives each build its
+    own temporary folder.
 
 ## Open limits
 
