@@ -24,7 +24,7 @@ AMPLITUDE = 0.1414                                # -20 dBV differential, peak
 CYCLES = RATIO * (POINTS + 2)                     # cic2 drops its two fill outputs
 SEED = 1
 SWEEP = (0.0, -0.100, -0.075, -0.050, -0.025, 0.025, 0.050, 0.075, 0.100)
-COUNT_SLACK = 1            # counts: the model's 32-cycle count against round(prediction)
+COUNT_SLACK = 1            # counts over 32 clocks: one of quantization, judged with half a count more
 NOISE_SIGMAS = 3           # the ideal readout's bins against ring_noise's fit, one record
 SOURCES = ["model/gonbeat_model.sv", "rtl/cal_ctrl.sv", "benches/model/tb.sv"]
 

@@ -29,49 +29,56 @@ with VINP - VINN.
 ## Results
 
 Worst figure of each row over its corners and mismatch samples, from this
-session's CI run (`bash .ci/run` on a clean clone of commit a449a82,
-2026-12-20 from 15:38, 56 minutes; the figures are the run's own values
-and its bench logs). It ended SIGNOFF OPEN for gonbeat, every failing row
-on signoff/pending, and SIGNOFF PASS for the drawn vco. Transistor figures
-are on the extracted vco (the drawn cell, Magic's C-only extraction with
-its fingers merged) and the schematics of the other blocks, which are not
-drawn yet.
+session's CI run (`bash .ci/run` with an empty HOME on a clean clone of
+commit cceef67, 2026-12-20 from 22:45, 69 minutes; exit 0, SIGNOFF PASS
+for gonbeat and for the drawn vco). The figures are the run's
+own values and its bench logs. Transistor figures are on the extracted vco
+(the drawn cell, Magic's C-only extraction with its fingers merged) and the
+schematics of the other blocks, which are not drawn; model figures come
+from the real-number model, on parameters that the model bench measured on
+those transistors at the same corner.
 
-| row | limit | tt | ss_cold | ff_hot | state |
-|---|---|---|---|---|---|
-| sndr (model) | >= 54 dB | - | - | - | pending: model not built |
-| sndr_60, sndr_40k (stretch) | >= 60 dB; >= 54 dB over 40 kHz | - | - | - | not built |
-| cal_cycles | <= 100 cycles | 80 | 80 | 80 | met |
-| beat0_p, beat0_n | 1.5 to 2.5 MHz | 2.136 / 2.136 | 2.113 / 2.113 | 1.899 / 1.899 | met |
-| counts_rise (least step) | >= 1 count | 10 | 9 | 11 | met |
-| beat_low (10 samples) | >= 0.5 MHz | 0.926 | 1.036 | 0.797 | met |
-| beat_high (10 samples) | <= 3.5 MHz | 3.105 | 3.031 | 3.145 | met |
-| inl | <= 0.1 % | 0.0144 | 0.0019 | 0.0247 | met |
-| power | <= 50 uW | 45.5 | - | - | met (tt only) |
-| kvco_model | <= 5 % | - | - | - | pending: model not built |
-| start_ic | <= 1 us | 0.101 | 0.239 | 0.064 | met |
-| start_ramp | <= 1 us | 0.119 | 0.239 | 0.084 | met |
-| ctrl_rtl | 0 failures | 0 of 91 cases (one listed miss) | - | - | met |
-| ctrl_reset | 0 unknowns | 0 | - | - | met |
-| flow_violations, slack_slow, slack_fast | 0; >= 0 ns | - | - | - | pending: flow not built |
-| own: cal_err | 0 | 0 | 0 | 0 | met |
-| own: fdc_margin (10 samples) | >= 0 ns | 21.6 | 39.9 | 28.8 | met |
-| own: drift_beat_low / high (10 samples) | 0.5 to 3.5 MHz | - | - | 0.581 / 3.028 | met |
-| own: inl_lowrail | <= 0.1 % | - | 0.0338 | - | met |
-| own: repeat | <= 2 ppm | 0.19 | 0.10 | 0.38 | met |
-| own: snr_pn (estimate) | >= 57 dB | 58.6 | 60.0 | 57.5 | met |
-| own: ring_fom (stretch, estimate) | >= 160.5 dB | - | - | 163.0 | met |
-| own: mixer_margin (5 samples) | >= 0 ns | 34.7 | 15.2 | 23.6 | met |
-| own: fdc_res_margin (5 samples) | >= 0 ns | 39.2 | 27.4 | 43.6 | met |
-| vco.toml: beat_code1000 (extracted vco) | 1.6 to 2.4 MHz | 1.851 | 1.831 | 1.747 | met |
+| row | limit | tt | ss_cold | ff_hot | from | state |
+|---|---|---|---|---|---|---|
+| sndr | >= 54 dB | 59.33 | 59.72 | 56.62 | model | met |
+| sndr_60 (stretch) | >= 60 dB | 59.33 | 59.72 | 56.62 | model | not met |
+| sndr_40k (stretch) | >= 54 dB over 40 kHz | 53.32 | 53.50 | 53.28 | model | not met |
+| cal_cycles | <= 100 cycles | 80 | 80 | 80 | transistors | met |
+| beat0_p, beat0_n | 1.5 to 2.5 MHz | 2.136 / 2.136 | 2.113 / 2.113 | 1.899 / 1.899 | transistors | met |
+| counts_rise (least step) | >= 1 count | 10 | 9 | 11 | transistors | met |
+| beat_low (10 samples) | >= 0.5 MHz | 0.926 | 1.036 | 0.797 | transistors | met |
+| beat_high (10 samples) | <= 3.5 MHz | 3.104 | 3.031 | 3.145 | transistors | met |
+| inl | <= 0.1 % | 0.0144 | 0.0019 | 0.0247 | transistors | met |
+| power | <= 50 uW | 45.5 | - | - | transistors | met (tt only) |
+| kvco_model | <= 5 % | 0.012 | 0.512 | 0.086 | model against transistors | met |
+| start_ic | <= 1 us | 0.101 | 0.239 | 0.064 | transistors | met |
+| start_ramp | <= 1 us | 0.119 | 0.239 | 0.084 | transistors | met |
+| ctrl_rtl | 0 failures | 0 of 89 cases (one listed miss) | - | - | RTL around the model | met |
+| ctrl_reset | 0 unknowns | 0 | - | - | RTL | met |
+| flow_violations | 0 | 0 | - | - | OpenROAD flow | met |
+| slack_slow, slack_fast | >= 0 ns | 0.351 (slow), 0.121 (fast) | - | - | OpenROAD flow, 5 % derate | met |
+| own: cal_err | 0 | 0 | 0 | 0 | transistors | met |
+| own: fdc_margin (10 samples) | >= 0 ns | 21.6 | 39.9 | 28.8 | transistors | met |
+| own: drift_beat_low / high (10 samples) | 0.5 to 3.5 MHz | - | - | 0.581 / 3.028 | transistors | met |
+| own: inl_lowrail | <= 0.1 % | - | 0.0338 | - | transistors | met |
+| own: repeat | <= 2 ppm | 0.19 | 0.10 | 0.38 | transistors | met |
+| own: snr_pn (estimate from .noise) | >= 57 dB | 58.6 | 60.0 | 57.5 | transistors (ring_noise in the model bench) | met |
+| own: ring_fom (stretch, estimate) | >= 160.5 dB | - | - | 163.0 | transistors | met |
+| own: mixer_margin (5 samples) | >= 0 ns | 34.7 | 15.2 | 23.6 | transistors | met |
+| own: fdc_res_margin (5 samples) | >= 0 ns | 39.2 | 27.4 | 43.6 | transistors | met |
+| vco.toml: beat_code1000 | 1.6 to 2.4 MHz | 1.851 | 1.831 | 1.747 | extracted vco | met |
 
-Converter counts at -200, -100, 0, +100, +200 mV (same run): -22 -10 0 10 22
-at tt (code 1001), -19 -10 0 10 19 at ss_cold (code 1011), -23 -11 0 11 23
-at ff_hot (code 1001). Untrimmed P-N ring offset (beat_mc, same run): -0.061
-to +0.082 MHz at tt, -0.037 to +0.057 at ss_cold, -0.096 to +0.101 at
-ff_hot. K of one main ring (ring_noise): 8.48 / 7.74 / 9.06 MHz/V. The
-drawn vco (signoff/vco.toml, same run): DRC clean, LVS match, 20,187 um2,
-1101 fF of wiring.
+Counts over 32 clocks at -200, -100, 0, +100, +200 mV (same run): the
+converter on transistors -22 -10 0 10 22 at tt (code 1001), -19 -10 0 10 19
+at ss_cold (code 1011), -23 -11 0 11 23 at ff_hot (code 1001); the model
+-22 -11 -1 11 22, -21 -10 0 9 21 and -23 -11 0 12 22 at the same codes.
+Untrimmed P-N ring offset (beat_mc, same run): -0.061 to +0.082 MHz at tt,
+-0.037 to +0.057 at ss_cold, -0.096 to +0.101 at ff_hot. K of one main ring
+at the calibrated code: 8.44 / 7.78 / 8.98 MHz/V. The drawn vco
+(signoff/vco.toml, same run): DRC clean, LVS match, 20,187 um2, 1101 fF of
+wiring. The planted faults (same run): ring_pmos_at_nmos_size and
+r1_fixed_segment_long caught by snr_pn, decision_compare_off_by_one by
+ctrl_rtl, the vco layout fault by LVS. dsp's tests: 54 passed.
 
 ## Set-up and the two commands
 
@@ -115,7 +122,7 @@ deck at its slowest corner.
 | beat_mc, one sample | 1.7 | 1.5 | 3.4 | 30 | ff_hot also runs the search at 0.70 V and 0 C |
 | vco_inl | 3.1 | 5.9 | 4.7 | 3 | ss_cold runs the 1.08 V rail case too |
 | vco_start | 2.0 | 1.3 | 4.1 | 3 | quasi-static supply rise |
-| model | 12.4 | 12.3 | 17.3 | 3, and 6 for its two planted circuit faults | ring_noise's 56 decks (about 10 CPU-minutes), the search and sweep of one ring, two model runs in Icarus of about 1 to 1.5 CPU-minutes each |
+| model | 12.4 | 12.3 | 17.3 | 3, and 6 for its two planted circuit faults | ring_noise's 56 decks (about 10 CPU-minutes), the search and sweep of one ring, a model run in Icarus of 1 to 1.5 CPU-minutes; timed with a second model run (no noise) since dropped |
 | mixer_res, one sample | 1.1 | 1.1 | 1.0 | 15 | tt and ff_hot timed on the schematic vco |
 | fdc_res, one sample | 1.7 | 2.1 | 1.6 | 15 | |
 | ctrl_rtl | under 0.1 | - | - | 2 | RTL around the model, no corners; once more for the logic fault |
@@ -124,14 +131,13 @@ deck at its slowest corner.
 | signoff/vco.toml, row vco_beat | 1.5 | 1.1 | 2.2 | 1 | plus DRC, LVS, extraction and the layout fault, about 2 minutes |
 | crossed corners (`make crossed`) | 41 in all | | | not in CI | six corners: vco_start, beat_mc, mixer_res, fdc_res |
 
-This session's CI run (commit a449a82) took 56 minutes of wall time on 8
-cores, under the project's budget of 60 minutes and far from its aim of 30;
-another worker's runs shared the machine for its first ten minutes or so.
-The three converter runs (one calibration deck and five steps each) load
-the machine to two or three times its cores while they run together. On the
-extracted vco, with KLU, the converter costs what it did on the schematic;
-ring_noise costs some six times more than before, since it now runs every
-ring device.
+This session's final CI run (commit cceef67) took 69 minutes of wall time
+on 8 cores (472 CPU-minutes of user time in the run before it, on the same
+benches), over the project's budget of 60 minutes and far from its aim of
+30: the benches 52 minutes, the planted faults 15 minutes after them. The
+model bench with its two planted circuit faults costs some 130
+CPU-minutes; the three converter runs load the machine to two or three
+times its cores while they run together.
 
 ## Files
 

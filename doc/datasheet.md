@@ -73,7 +73,38 @@ corner's value; crossed corners (ss hot, ff cold and the others) are run by
 
 ## Results
 
-RESULTS
+From the CI run named in the README (`bash .ci/run` on a clean clone of
+commit cceef67). "Transistors" means the extracted vco (the drawn cell)
+with the schematics of the blocks not drawn; "model" the real-number model
+on parameters measured on those transistors at the same corner; each
+figure is the worst over its corner's mismatch samples where it has them.
+
+| quantity | condition | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+| SNDR, 20 kHz band | 4.96 kHz, -20 dBV differential | 59.3 dB | 59.7 dB | 56.6 dB | model (limit 54 dB) |
+| SNDR, 40 kHz band | same | 53.3 dB | 53.5 dB | 53.3 dB | model (stretch 54 dB, not met) |
+| in-band SNR from ring noise | both rings, 76 Hz to 20 kHz | 58.6 dB | 60.0 dB | 57.5 dB | transistors, estimate from .noise |
+| K of one main ring | calibrated code | 8.44 MHz/V | 7.78 MHz/V | 8.98 MHz/V | transistors |
+| model K against transistors | differential | 0.01 % | 0.51 % | 0.09 % | model (limit 5 %) |
+| differential INL | +/-200 mV, calibrated code | 0.014 % | 0.002 % | 0.025 % | transistors (limit 0.1 %) |
+| f_REF | replica | 22.7 MHz | 13.3 MHz | 36.0 MHz | transistors |
+| beat centre after calibration | 0 mV | 2.136 MHz | 2.113 MHz | 1.899 MHz | transistors (1.5 to 2.5) |
+| beat at the input extremes | 10 samples | 0.93 to 3.10 MHz | 1.04 to 3.03 MHz | 0.80 to 3.15 MHz | transistors (0.5 to 3.5) |
+| counts over 32 clocks | -200, -100, 0, 100, 200 mV | -22 -10 0 10 22 | -19 -10 0 10 19 | -23 -11 0 11 23 | transistors |
+| calibration | clocks from reset to DONE | 80 | 80 | 80 | transistors (limit 100) |
+| trim code found | | 1001 | 1011 | 1001 | transistors |
+| power | VDD and inputs, held code, 0 mV | 45.5 uW | 27.5 uW | 75.1 uW | transistors (limit 50 uW at tt) |
+| start-up | from A(i) = B(i); along a VDD ramp | 0.10; 0.12 us | 0.24; 0.24 us | 0.06; 0.08 us | transistors (limit 1 us) |
+| untrimmed P-N offset | code 1000, 10 samples | -0.061 to +0.082 MHz | -0.037 to +0.057 MHz | -0.096 to +0.101 MHz | transistors |
+| FDC edge margin | highest beat, 10 samples | 21.6 ns | 39.9 ns | 28.8 ns | transistors |
+| mixer, FDC resolution margin | 5 samples | 34.7, 39.2 ns | 15.2, 27.4 ns | 23.6, 43.6 ns | transistors |
+| logic | flow violations; slack slow, fast | 0; 0.351, 0.121 ns | | | OpenROAD flow, 5 % derate |
+| vco cell | area; beat at code 1000 | 20,187 um2; 1.851 MHz | 1.831 MHz | 1.747 MHz | extracted vco |
+
+The power at tt is the specification's figure (50 uW); the corners'
+figures are printed for information. A fast die calibrated at 0.70 V and
+0 C, then run at 0.80 V and 70 C with its code held, keeps its beats within
+0.58 to 3.03 MHz at the input extremes (drift rows, 10 samples).
 
 ## Calibration sequence
 
@@ -151,4 +182,14 @@ mismatch samples a corner (beat_mc), is in the results.
 
 ## Plots
 
-PLOTS
+Each drawn by its script in doc/plots/ from the CI run named above
+(`make plots RUN=build/signoff/gonbeat` after `make test`).
+
+- vto_f.png (doc/plots/vto_f.py): one main ring's frequency against its
+  input at the calibrated code, the transistor sweep's points and the
+  model's cubic, and the differential INL, at each corner.
+- spectrum.png (doc/plots/spectrum.py): the model's output spectrum, D
+  through the CIC by 64, with the 20 and 40 kHz band edges, at each corner.
+- calibration.png (doc/plots/calibration.py): the trim search on
+  transistors at each corner, code and count for each step against clocks.
+- vco_layout.png (layout/plot.py): the drawn vco cell.
