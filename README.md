@@ -132,8 +132,8 @@ deck at its slowest corner.
 | crossed corners (`make crossed`) | 41 in all | | | not in CI | six corners: vco_start, beat_mc, mixer_res, fdc_res |
 
 This session's final CI run (commit cceef67) took 69 minutes of wall time
-on 8 cores (509 CPU-minutes of user time), over the project's budget of 60 minutes and far from its aim of
-30: the benches 52 minutes, the planted faults 15 minutes after them. The
+on 8 cores (509 CPU-minutes of user time), over the project's budget of 60
+minutes and far from its aim of 30: the benches 52 minutes, the planted faults 15 minutes after them. The
 model bench with its two planted circuit faults costs some 130
 CPU-minutes; the three converter runs load the machine to two or three
 times its cores while they run together.
