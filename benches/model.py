@@ -197,8 +197,9 @@ def main():
     # spectra
     fs = F_CLK / RATIO
     phase = input_phase()
-    out = measure(record(fd_path), fs, F_IN, 20e3, input_phase=phase)
-    wide = measure(record(fd_path), fs, F_IN, 40e3, input_phase=phase)
+    decimated = record(fd_path)
+    out = measure(decimated, fs, F_IN, 20e3, input_phase=phase)
+    wide = measure(decimated, fs, F_IN, 40e3, input_phase=phase)
     ideal = measure(cic2(np.loadtxt(ideal_path), RATIO), fs, F_IN, 20e3, input_phase=phase)
     expect = fit_snr(noise_fit, kvco_tran, ideal["noise_from_hz"], ideal["noise_to_hz"])
     ratio, sigma = noise_ratio(ideal, noise_fit, POINTS)
