@@ -1,13 +1,13 @@
-.subckt gonbeat_core VINP VINN VCM CLK CAL TRIM0 TRIM1 TRIM2 TRIM3 FD0 FD1 FD2 FD3 VDD VDDD VSS
+.subckt gonbeat_core VINP VINN VCM CLK CAL EN TRIM0 TRIM1 TRIM2 TRIM3 FD0 FD1 FD2 FD3 VDD VDDD VSS
 
 * inputs
-XIS VINP VINN VCM CAL XP XN VDDD VSS in_short
+XIS VINP VINN VCM CAL EN XP XN XR VDDD VSS in_short
 
 * main rings
-XVP XP  TRIM0 TRIM1 TRIM2 TRIM3 VSS  VDD VSS PHP PHP90 vco
-XVN XN  TRIM0 TRIM1 TRIM2 TRIM3 VSS  VDD VSS PHN PHN90 vco
-* replica: code 1000, bleed on
-XVR VCM VSS   VSS   VSS   VDDD  VDDD VDD VSS R0  R90   vco
+XVP XP  TRIM0 TRIM1 TRIM2 TRIM3 VSS EN VDD VSS PHP PHP90 vco
+XVN XN  TRIM0 TRIM1 TRIM2 TRIM3 VSS EN VDD VSS PHN PHN90 vco
+* replica: code 1000, bleed on while enabled
+XVR XR  VSS   VSS   VSS   VDDD  EN  EN VDD VSS R0  R90   vco
 
 * mixers
 XMIP PHP R0  QIP VDD VSS dff_mix
@@ -15,12 +15,8 @@ XMQP PHP R90 QQP VDD VSS dff_mix
 XMIN PHN R0  QIN VDD VSS dff_mix
 XMQN PHN R90 QQN VDD VSS dff_mix
 
-* clock buffer: a 1.2 V high turns the PMOS on VDD fully off, so the 1.2 V
-* clock needs no down-shifter
-XCB1P CLKB CLK  VDD VDD sg13_lv_pmos w=1u l=0.13u
-XCB1N CLKB CLK  VSS VSS sg13_lv_nmos w=0.5u l=0.13u
-XCB2P CLKL CLKB VDD VDD sg13_lv_pmos w=2u l=0.13u
-XCB2N CLKL CLKB VSS VSS sg13_lv_nmos w=1u l=0.13u
+* clock buffer, stopped low in sleep
+XCB CLK EN CLKL VDD VSS clk_buf
 
 * FDCs
 XF0 QIP CLKL FDL0 VDD VSS fdc
@@ -38,8 +34,10 @@ XL3 FDL3 FD3 VDD VDDD VSS lvl_up
 * inputs and code lines run the length of the three vco cells
 CWXP   XP    VSS 5f
 CWXN   XN    VSS 5f
+CWXR   XR    VSS 5f
 CWVCM  VCM   VSS 20f
 CWCAL  CAL   VSS 5f
+CWEN   EN    VSS 20f
 CWT0   TRIM0 VSS 20f
 CWT1   TRIM1 VSS 20f
 CWT2   TRIM2 VSS 20f
@@ -55,7 +53,6 @@ CWQIN  QIN   VSS 2f
 CWQQN  QQN   VSS 2f
 * clock tree and FD lines
 CWCLK  CLK   VSS 10f
-CWCLKB CLKB  VSS 1f
 CWCLKL CLKL  VSS 15f
 CWFDL0 FDL0  VSS 2f
 CWFDL1 FDL1  VSS 2f

@@ -1,4 +1,4 @@
-.subckt tune_net VIN TRIM0 TRIM1 TRIM2 TRIM3 REF VTUNE VDD VSS
+.subckt tune_net VIN TRIM0 TRIM1 TRIM2 TRIM3 REF EN VTUNE VDD VSS
 
 * Bit k shorts 2^k units of R1 and of R2, so a higher code runs the ring
 * faster at a fixed R1/R2. One unit is 0.95 % of R at code 1000; segment
@@ -24,13 +24,17 @@ XR2F  VTUNE R2A3 VSS rppd w=2.2u l=146.94u
 XR2S3 R2A3  R2A2  VSS rppd w=2.2u l=11.72u
 XR2S2 R2A2  R2A1  VSS rppd w=2.2u l=5.72u
 XR2S1 R2A1  R2A0  VSS rppd w=2.2u l=2.73u
-XR2S0 R2A0  VSS   VSS rppd w=2.2u l=1.23u
+XR2S0 R2A0  R2B   VSS rppd w=2.2u l=1.23u
 
 * R2 switches, on the VSS end, sized the same way
 XS2S3 R2A3  TRIM3 R2A2  VSS sg13_lv_nmos w=5.2u l=0.13u
 XS2S2 R2A2  TRIM2 R2A1  VSS sg13_lv_nmos w=10.4u l=0.13u
 XS2S1 R2A1  TRIM1 R2A0  VSS sg13_lv_nmos w=20.8u l=0.13u
-XS2S0 R2A0  TRIM0 VSS   VSS sg13_lv_nmos w=41.6u l=0.13u
+XS2S0 R2A0  TRIM0 R2B   VSS sg13_lv_nmos w=41.6u l=0.13u
+
+* sleep switch, in series with R2 and tracked by the calibration like the
+* rest of R2; 24 um keeps it under 0.2 % of R2 at ff_hot and code 1111
+XS2EN R2B EN VSS VSS sg13_lv_nmos w=24u l=0.13u
 
 * bleed leg, switched in by REF
 * Its current moves the ring by about Gb / (16 C) whatever the corner, so

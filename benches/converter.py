@@ -11,9 +11,9 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
 
 T_CLK, T_EDGE0, T_RELEASE = 100e-9, 50e-9, 230e-9
-SETTLE, COUNTED, WINDOW = 3, 32, 10
+SETTLE, COUNTED = 3, 32
 STEPS_MV = (-200, -100, 0, 100, 200)
-CAL_NAMES = ("clk", "done", "err", "cal", "trim0", "trim1", "trim2", "trim3",
+CAL_NAMES = ("clk", "done", "err", "cal", "en", "trim0", "trim1", "trim2", "trim3",
              "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
 STEP_NAMES = ("clk", "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
 RETRY = ("method=gear reltol=1e-3 rshunt=1e9 xtrtol=2 trtol=2 klu",
@@ -72,20 +72,13 @@ def analyse_cal(folder, corner):
     t_done = t[rise[0] + 1]
     edges = T_EDGE0 + np.arange(int(t_done / T_CLK) + 2) * T_CLK
     res = {"cal_cycles": int(np.count_nonzero((edges > T_RELEASE) & (edges <= t_done)))}
-    end = t[-1] - 1e-9
+    # the deck stops once DONE is up and CAL down
+    end = t[-1]
     res["code"] = sum(int(at(f"trim{b}", end)) << b for b in range(4))
     res["err"] = int(at("err", end))
     res["released"] = int(not at("cal", end))
-    lo = T_EDGE0 + (int(np.ceil((t_done - T_EDGE0) / T_CLK)) + SETTLE) * T_CLK
-    if lo + WINDOW * T_CLK > t[-1]:
-        raise spicerun.SimError(f"{folder.name} ended before its {WINDOW} cycles with the code held")
-    res["beat_p"], res["beat_n"] = beats(t, w, corner["vdd"] / 2, lo, lo + WINDOW * T_CLK)
-    power = dict(line.split() for line in (folder / "power.txt").read_text().splitlines() if line.strip())
-    if set(power) != {"p_vdd_w", "p_inp_w", "p_inn_w", "p_vcm_w"}:
-        raise spicerun.SimError(f"{folder.name}: power.txt holds {sorted(power)}")
-    power = {k: float(v) for k, v in power.items()}
-    res["p_vdd_uw"] = power["p_vdd_w"] * 1e6
-    res["power_uw"] = (power["p_vdd_w"] + abs(power["p_inp_w"]) + abs(power["p_inn_w"]) + abs(power["p_vcm_w"])) * 1e6
+    res["enabled"] = int(at("en", end))
+    res["en_cycles"] = int(np.count_nonzero((edges > T_RELEASE) & (edges <= t[np.argmax(w["en"] > high)])))
     return res
 
 
@@ -95,6 +88,12 @@ def analyse_step(folder, corner):
     res["count"], res["total"] = count(t, w, SETTLE, corner["vddd"] / 2, folder.name)
     lo = T_EDGE0 + SETTLE * T_CLK
     res["beat_p"], res["beat_n"] = beats(t, w, corner["vdd"] / 2, lo, lo + COUNTED * T_CLK)
+    power = dict(line.split() for line in (folder / "power.txt").read_text().splitlines() if line.strip())
+    if set(power) != {"p_vdd_w", "p_inp_w", "p_inn_w", "p_vcm_w"}:
+        raise spicerun.SimError(f"{folder.name}: power.txt holds {sorted(power)}")
+    power = {k: float(v) for k, v in power.items()}
+    res["p_vdd_uw"] = power["p_vdd_w"] * 1e6
+    res["power_uw"] = (power["p_vdd_w"] + abs(power["p_inp_w"]) + abs(power["p_inn_w"]) + abs(power["p_vcm_w"])) * 1e6
     return res
 
 
@@ -112,23 +111,22 @@ def body(name, params):
     return text
 
 
-def run_all(out, decks, corner, started=None):
-    """Run decks (name: (text, analyse)) side by side; a deck that stops on
-    'timestep too small' starts again with tighter steps, recorded in
-    reruns.txt. started: runs of these decks already going."""
-    waiting = dict(started or {})
-    waiting.update({name: spicerun.start(out, name, text) for name, (text, _) in decks.items() if name not in waiting})
+def run_all(out, decks, corner, nice):
+    """Run decks (name: (text, analyse)) side by side at this niceness; a
+    deck that stops on 'timestep too small' starts again with tighter steps,
+    recorded in reruns.txt."""
+    waiting = {name: spicerun.start(out, name, text, nice) for name, (text, _) in decks.items()}
     retries = {name: list(RETRY) for name in decks}
     results = {}
     try:
-        wait_all(out, decks, corner, waiting, retries, results)
+        wait_all(out, decks, corner, waiting, retries, results, nice)
     finally:
         for _, process in waiting.values():
             process.kill()
     return results
 
 
-def wait_all(out, decks, corner, waiting, retries, results):
+def wait_all(out, decks, corner, waiting, retries, results, nice):
     while waiting:
         for name, (folder, process) in list(waiting.items()):
             if process.poll() is None:
@@ -144,19 +142,10 @@ def wait_all(out, decks, corner, waiting, retries, results):
                 with open(out / "reruns.txt", "a") as log:
                     log.write(f"{folder.name}: {error}; again with .options {options}\n")
                 waiting[name] = spicerun.start(out, f"{name}_{len(RETRY) - len(retries[name])}",
-                                               spicerun.replace_options(text, options))
+                                               spicerun.replace_options(text, options), nice)
                 continue
             results[name] = analyse(folder, corner)
         time.sleep(5)
-
-
-def code_at_done(folder, process):
-    """The code that the controller wrote at DONE, or None if the deck ended
-    without writing it."""
-    path = folder / "done.txt"
-    while process.poll() is None and not (path.exists() and path.read_text().strip()):
-        time.sleep(5)
-    return int(path.read_text().split()[0]) if path.exists() and path.read_text().strip() else None
 
 
 def step_decks(code, header):
@@ -176,23 +165,13 @@ def main():
         params["vddd"] = corner["vddd"]
     header = spicerun.header(out, **params)
 
-    # The co-simulated controller writes its code at DONE, and the DC steps
-    # start then at that code, beside the rest of the calibration deck.
+    # The calibration deck is the longest serial run of CI, so it keeps the
+    # normal priority; the steps, which start at its code, yield a little
+    # to the other corners' calibration decks, and every other bench's runs
+    # yield to both.
     cal_text = spicerun.deck("converter calibration", body("converter.sp", {}), parents=PARENTS, header=header)
-    started = {"cal": spicerun.start(out, "cal", cal_text)}
-    try:
-        code = code_at_done(*started["cal"])
-    except BaseException:
-        started["cal"][1].kill()
-        raise
-    if code is None:
-        cal = run_all(out, {"cal": (cal_text, analyse_cal)}, corner, started)["cal"]
-        steps = run_all(out, step_decks(cal["code"], header), corner)
-    else:
-        steps = run_all(out, {"cal": (cal_text, analyse_cal), **step_decks(code, header)}, corner, started)
-        cal = steps.pop("cal")
-        if cal["code"] != code:
-            raise spicerun.SimError(f"the controller wrote code {code} at DONE, the calibration ended at {cal['code']}")
+    cal = run_all(out, {"cal": (cal_text, analyse_cal)}, corner, nice=0)["cal"]
+    steps = run_all(out, step_decks(cal["code"], header), corner, nice=5)
     counts = [steps[step_name(mv)]["count"] for mv in STEPS_MV]
     zero = steps[step_name(0)]
 
@@ -200,14 +179,16 @@ def main():
     print(f"cal_code = {cal['code']}")
     print(f"cal_err = {cal['err']}")
     print(f"cal_released = {cal['released']}")
-    print(f"beat0_p_mhz = {cal['beat_p']:.4f}")
-    print(f"beat0_n_mhz = {cal['beat_n']:.4f}")
+    print(f"cal_enabled = {cal['enabled']}")
+    print(f"en_cycles = {cal['en_cycles']}")
+    print(f"beat0_p_mhz = {zero['beat_p']:.4f}")
+    print(f"beat0_n_mhz = {zero['beat_n']:.4f}")
     print(f"count0_total = {zero['total']}")
     for mv, n in zip(STEPS_MV, counts):
         print(f"count_{step_name(mv)[5:]} = {n}")
     print(f"count_step_min = {int(np.diff(counts).min())}")
-    print(f"power_vdd_uw = {cal['p_vdd_uw']:.3f}")
-    print(f"power_uw = {cal['power_uw']:.3f}")
+    print(f"power_vdd_uw = {zero['p_vdd_uw']:.3f}")
+    print(f"power_uw = {zero['power_uw']:.3f}")
 
 
 if __name__ == "__main__":

@@ -3,6 +3,7 @@ fdc_res: StrongARM sampler of the FDC resolving an input edge balanced on the cl
 .include analog/saff.sp
 .include analog/fdc.sp
 .include analog/lvl_up.sp
+.include analog/clk_buf.sp
 .include benches/drivers.sp
 
 .param dnew=1 dold={1-dnew}
@@ -15,12 +16,11 @@ VDDD vddd 0 {vddd}
 * 10 MHz from the 1.2 V domain through the core's clock buffer
 VCLK clks 0 PULSE(0 {vddd} 19.5n 1n 1n 49n 100n)
 XDCK clks clk vddd 0 drv12
-XCB1P clkb clk vdd vdd sg13_lv_pmos w=1u l=0.13u
-XCB1N clkb clk 0 0 sg13_lv_nmos w=0.5u l=0.13u
-XCB2P clkl clkb vdd vdd sg13_lv_pmos w=2u l=0.13u
-XCB2N clkl clkb 0 0 sg13_lv_nmos w=1u l=0.13u
+VEN ens 0 {vddd}
+XDEN ens en vddd 0 drv12
+XCB clk en clkl vdd 0 clk_buf
 CWCLK clk 0 10f
-CWCLKB clkb 0 1f
+CWEN en 0 20f
 CWCLKL clkl 0 15f
 
 * clock pins of the other three FDCs: sampler tail, precharge devices and

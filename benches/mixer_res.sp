@@ -18,7 +18,7 @@ VHI hi 0 {vddd}
 VCMS vcms 0 0.30
 RCM vcms vcm 1k
 CWVCM vcm 0 20f
-XREF vcm 0 0 0 hi hi vdd 0 r0 r90 vco
+XREF vcm 0 0 0 hi hi hi vdd 0 r0 r90 vco
 
 * each tap clocks two mixers (their clock inverters)
 CWR0 r0 0 15f

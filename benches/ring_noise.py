@@ -236,7 +236,7 @@ def ring_deck(cells, tag, target, dv, vin, stop):
     # periodic solution along another path than the reference
     high, low = ("b0", "a0") if tag == "zero" else ("a0", "b0")
     saves = [f"v({inner}.a6)", "v(xv.vtune)", "i(vdd)"]
-    body += [f"XV vin 0 0 0 hi 0 vdd 0 ph q {name}", f"CPH ph 0 {TAP_LOAD}", f"CQ q 0 {TAP_LOAD}",
+    body += [f"XV vin 0 0 0 hi 0 hi vdd 0 ph q {name}", f"CPH ph 0 {TAP_LOAD}", f"CQ q 0 {TAP_LOAD}",
              f".ic v({inner}.{high})={{vdd}} v({inner}.{low})=0", f".options {OPTIONS}",
              ".control", "save " + " ".join(saves), f"tran 0.1n {stop:.6g} 0 {TMAX:.6g}",
              "wrdata ring.txt " + " ".join(saves), "rusage all", ".endc"]

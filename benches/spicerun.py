@@ -86,14 +86,16 @@ def deck(title, body, parents=(), header=None, netlist=None):
     return "\n".join(text) + "\n" + body + "\n.end\n"
 
 
-def start(folder, name, text):
-    """Write NAME.sp in its own folder and start ngspice on it (one thread)."""
+def start(folder, name, text, nice=19):
+    """Write NAME.sp in its own folder and start ngspice on it (one thread).
+    Runs yield to the converter's calibration decks, CI's critical path,
+    unless given a lower niceness."""
     folder = Path(folder) / name
     folder.mkdir(parents=True, exist_ok=True)
     spiceinit(folder)
     (folder / f"{name}.sp").write_text(text)
     log = open(folder / f"{name}.log", "w")
-    return folder, subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
+    return folder, subprocess.Popen(["nice", "-n", str(nice), "ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log,
                                     stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
 
 

@@ -35,28 +35,31 @@ RCM vcms vcm 1k
 RINP vinps vinp 1k
 RINN vinns vinn 1k
 VCA cals 0 0
+VEN ens 0 {vhi}
 VT0 t0s 0 {b0*vhi}
 VT1 t1s 0 {b1*vhi}
 VT2 t2s 0 {b2*vhi}
 VT3 t3s 0 {b3*vhi}
 XDCA cals cal hi 0 drv12
+XDEN ens en hi 0 drv12
 XDT0 t0s t0 hi 0 drv12
 XDT1 t1s t1 hi 0 drv12
 XDT2 t2s t2 hi 0 drv12
 XDT3 t3s t3 hi 0 drv12
-XIS vinp vinn vcm cal xp xn hi 0 in_short
+XIS vinp vinn vcm cal en xp xn xr hi 0 in_short
 CWX xp 0 5f
+CWXR xr 0 5f
 CWR vcm 0 20f
 .ic v(xv.xr.a0)={vdd} v(xv.xr.b0)=0
 * klu: the extracted vco's coupling capacitors fill in Sparse's factors
 .options method=gear reltol=1e-4 klu
 """ % {"vcm": VCM}
-# the vco instance of each ring (P and N behind in_short, the replica on
-# VCM) and its tap load: the input inverters of the mixers that it drives
+# the vco instance of each ring (P and N behind in_short's pass switches,
+# the replica behind its own) and its tap load: the input inverters of the mixers that it drives
 MIXER_INPUT = "XL{k}N l{k} ph 0 0 sg13_lv_nmos w=0.15u l=0.13u\nXL{k}P l{k} ph vdd vdd sg13_lv_pmos w=0.30u l=0.13u\n"
-VCO = {"p": "XV xp t0 t1 t2 t3 0 vdd 0 ph ph90 vco\nCWP ph 0 5f\n" + "".join(MIXER_INPUT.format(k=k) for k in range(2)),
-       "n": "XV xn t0 t1 t2 t3 0 vdd 0 ph ph90 vco\nCWP ph 0 5f\n" + "".join(MIXER_INPUT.format(k=k) for k in range(2)),
-       "r": "XV vcm 0 0 0 hi hi vdd 0 ph ph90 vco\nCWP ph 0 15f\nCWQ ph90 0 15f\n"
+VCO = {"p": "XV xp t0 t1 t2 t3 0 en vdd 0 ph ph90 vco\nCWP ph 0 5f\n" + "".join(MIXER_INPUT.format(k=k) for k in range(2)),
+       "n": "XV xn t0 t1 t2 t3 0 en vdd 0 ph ph90 vco\nCWP ph 0 5f\n" + "".join(MIXER_INPUT.format(k=k) for k in range(2)),
+       "r": "XV xr 0 0 0 hi en en vdd 0 ph ph90 vco\nCWP ph 0 15f\nCWQ ph90 0 15f\n"
             + "".join(MIXER_INPUT.format(k=k) for k in range(4))
             + "".join(MIXER_INPUT.format(k=k + 4).replace(" ph ", " ph90 ") for k in range(4))}
 SEED_OFFSET = {"p": 1, "n": 2, "r": 3}

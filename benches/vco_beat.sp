@@ -10,9 +10,9 @@ VTR3 tr3  0 {vddd}
 RIN1 vcm vin1 1k
 RIN2 vcm vin2 1k
 
-*  VIN TRIM0..3 REF VDD VSS PH0 PH90
-X1 vin1 0 0 0 tr3 0   vdd1 0 ph0a ph90a vco
-X2 vin2 0 0 0 tr3 tr3 vdd1 0 ph0b ph90b vco
+*  VIN TRIM0..3 REF EN VDD VSS PH0 PH90
+X1 vin1 0 0 0 tr3 0   tr3 vdd1 0 ph0a ph90a vco
+X2 vin2 0 0 0 tr3 tr3 tr3 vdd1 0 ph0b ph90b vco
 C1 ph0a  0 10f
 C2 ph90a 0 10f
 C3 ph0b  0 10f

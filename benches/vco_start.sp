@@ -10,8 +10,8 @@ VDD1 vdd1 0 {vs}
 VIN  vin  0 0.30
 VTR3 tr3  0 {vddd}
 
-*  VIN TRIM0..3 REF VDD VSS PH0 PH90
-X1 vin 0 0 0 tr3 0 vdd1 0 ph0 ph90 vco
+*  VIN TRIM0..3 REF EN VDD VSS PH0 PH90
+X1 vin 0 0 0 tr3 0 tr3 vdd1 0 ph0 ph90 vco
 C0 ph0  0 10f
 C9 ph90 0 10f
 
