@@ -7,12 +7,24 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 all: test
 
 # dsp's tests, then every configuration in signoff/, whole; the verdict is
-# each run's last line
+# each run's last line. The configurations run side by side, the drawn
+# cells' at a lower priority than gonbeat's converter decks, and each one's
+# output is printed when all have ended.
 # both judge the GDS that layout draws, and gonbeat's benches simulate its
 # reduced extraction, so these come first
 test: layout reduced
 	status=0; $(MAKE) pytest || status=1; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; exit $$status
+	mkdir -p build/test; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  if [ $$name = gonbeat ]; then level=0; else level=10; fi; \
+	  ( nice -n $$level $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
+	done; wait; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/test/$$name.log; \
+	  [ "$$(cat build/test/$$name.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # dsp's tests
 pytest:

@@ -222,3 +222,122 @@ Review of the revised plan
      - serious
      - see R1; the calibration deck now ends ten cycles after DONE
      - README run-time table; CI's time
+
+Review of the release
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - fault
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - V1
+     - the first count window opened 0.3 us after reset while a ring may
+       take 1 us to start: a ring that starts five to seven clocks into the
+       MSB window ends the search up to 0.46 MHz off with no ERR
+     - serious
+     - the rings start only when the logic raises EN, and every search
+       start waits WAKE clocks (the rings' start and three settle clocks)
+     - the late-start case of ctrl_rtl, now an ordinary case; row
+       cal_cycles, counted from reset with the rings stopped (converter)
+   * - V2
+     - RST_N reached the controller's flops unsynchronised: a release in
+       their recovery window could split the trim bits and the counter
+     - moderate
+     - asynchronous assert, synchronous release through two flops in
+       gonbeat_dig; SLEEP through two flops as well
+     - row ctrl_reset; ctrl_rtl cases releasing RST_N and changing SLEEP
+       at a clock edge; rows slack_slow, slack_fast
+   * - V3
+     - the flow takes FD as arriving 15 ns after the falling clock edge,
+       and nothing measured that delay
+     - moderate
+     - measured on transistors from the 1.2 V CLK's falling edge at
+       clk_buf to FD at lvl_up's output, loaded by a logic input
+     - own row fd_launch (fdc_res, 5 samples a corner)
+   * - V4
+     - CI took 121.5 minutes on one machine: up to 25 ngspice runs on 8
+       cores stretched the serial calibration decks, and both planted
+       circuit faults reran the model bench at every corner
+     - serious
+     - both circuit faults caught by the ring's K row on vco_inl; the
+       calibration deck ends at DONE and keeps the normal priority while
+       every command bench's runs yield (nice); beat0 and power from the
+       0 mV step; the step cap 0.5 ns
+     - README run-time table from the final CI run; CI's time
+   * - V5
+     - two hand-run block decks ran in no target and recorded nothing
+     - minor
+     - removed; mixer_res and fdc_res carry their rows
+     - the Makefile
+   * - V6
+     - only the vco is drawn
+     - serious
+     - not built yet: the remaining leaves and the assembled core
+     - signoff/pending
+   * - V7
+     - the SNDR's band and the output's 1/f noise are not stated
+     - moderate
+     - not done yet: the datasheet's noise table
+     - signoff/pending
+   * - V8
+     - three rings on one rail, and no bench gives it an impedance
+     - moderate
+     - not built yet: core_beat on the assembled core
+     - signoff/pending
+
+Review of the plan after the release
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - fault
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - Q1
+     - the clock buffer had no EN input; stopped high, the StrongARMs'
+       always-on loads draw some 1.3 uA
+     - serious
+     - clk_buf is NAND2(CLK, EN) and an inverter: the 0.75 V clock stops
+       low with every StrongARM in precharge
+     - own rows sleep_vdd, sleep_vdd_hot (sleep)
+   * - Q2
+     - wake raised DONE without looking at the rings, which leak into the
+       common-mode state while asleep
+     - serious
+     - after WAKE clocks one 16-clock count judged by the search's tests:
+       ERR on failure, a new search when more than a step off the
+       threshold, else DONE with the code kept
+     - ctrl_rtl cases (dead half after wake, woken die off centre); own
+       rows start_sleep (vco_wake, 5 samples a corner) and wake (sleep)
+   * - Q3
+     - a search restarted by a wake waited only three clocks
+     - serious
+     - every search start waits WAKE clocks
+     - as V1
+   * - Q4
+     - the added benches would take CI to about 80 minutes
+     - serious
+     - fd_launch in fdc_res's runs; sleep and wake in one deck a corner;
+       the start from sleep with mismatch on one vco; the faults off the
+       model bench
+     - README run-time table; CI's time
+   * - Q5
+     - LVS of the assembled core could not match its ideal wire
+       capacitors
+     - moderate
+     - not built yet
+     - signoff/pending
+   * - Q6
+     - the R2 sleep switch does not fit the vco's switch row
+     - moderate
+     - a row of its own in the vco cell
+     - signoff/vco.toml (DRC, LVS, area)
