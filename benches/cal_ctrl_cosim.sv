@@ -1,27 +1,36 @@
 `timescale 1ns/1ps
 // d_cosim takes one input and one output vector, the first node of each
-// bracketed list as the MSB: din = {clk, rst_n, fd[3:0]},
-// dout = {trim[3:0], cal, done, err}
+// bracketed list as the MSB: din = {clk, rst_n, sleep, fd[3:0]},
+// dout = {trim[3:0], cal, en, done, err}
 module cal_ctrl_cosim (
-  input  logic [5:0] din,
-  output logic [6:0] dout
+  input  logic [6:0] din,
+  output logic [7:0] dout
 );
-  integer file;
+  integer     file;
+  logic       written = 1'b0;
+  logic [3:0] fd_out;
 
-  cal_ctrl u_cal_ctrl (
-    .clk   (din[5]),
-    .rst_n (din[4]),
+  gonbeat_dig u_dig (
+    .clk   (din[6]),
+    .rst_n (din[5]),
+    .sleep (din[4]),
     .fd    (din[3:0]),
-    .trim  (dout[6:3]),
-    .cal   (dout[2]),
+    .trim  (dout[7:4]),
+    .cal   (dout[3]),
+    .en    (dout[2]),
     .done  (dout[1]),
-    .err   (dout[0])
+    .err   (dout[0]),
+    .dout  (fd_out)
   );
 
-  // the code at DONE, for the bench to start its held-code decks early
+  // the code at DONE's first rise, for the bench to start its held-code
+  // decks early
   always @(posedge dout[1]) begin
-    file = $fopen("done.txt", "w");
-    $fdisplay(file, "%0d", dout[6:3]);
-    $fclose(file);
+    if (!written) begin
+      written = 1'b1;
+      file = $fopen("done.txt", "w");
+      $fdisplay(file, "%0d", dout[7:4]);
+      $fclose(file);
+    end
   end
 endmodule

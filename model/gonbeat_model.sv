@@ -5,6 +5,7 @@ module gonbeat_model (
   input  real        vcm,
   input  logic       clk,
   input  logic       cal,
+  input  logic       en,
   input  logic [3:0] trim,
   output logic [3:0] fd
 );
@@ -20,11 +21,13 @@ module gonbeat_model (
   real k_p [4], k_n [4];
   real scale_p [16], scale_n [16];
   real noise_a, noise_b;
-  real start_p, start_n;               // s after (re)start; a ring holds still until then
+  real start_p, start_n;               // s after EN rises; a ring holds still until then
   bit  quiet;
 
   // state
   real phase_p = 0.0, phase_n = 0.0;   // main rings, cycles
+  bit  awake = 0;                       // EN high, as the rings last saw it
+  real t_en = 0.0;                      // s, EN's last rise
   real flicker_p [POLES], flicker_n [POLES];
   real rho [POLES], kick [POLES];
   real t_last = 0.0;                    // s
@@ -97,8 +100,10 @@ module gonbeat_model (
       end
     end
     walk = quiet ? 0.0 : $sqrt(noise_b / 2.0 * dt);
-    if (t > start_p) phase_p += fp * (t - (t_last > start_p ? t_last : start_p)) + walk * gauss();
-    if (t > start_n) phase_n += fn * (t - (t_last > start_n ? t_last : start_n)) + walk * gauss();
+    if (awake) begin
+      if (t > t_en + start_p) phase_p += fp * (t - (t_last > t_en + start_p ? t_last : t_en + start_p)) + walk * gauss();
+      if (t > t_en + start_n) phase_n += fn * (t - (t_last > t_en + start_n ? t_last : t_en + start_n)) + walk * gauss();
+    end
     t_last = t;
   endtask
 
@@ -176,19 +181,37 @@ module gonbeat_model (
     have_spare = 0;
   endfunction
 
-  // a new parameter set and noise seed from now on: the rings start over at
-  // phase zero
+  // A new parameter set and noise seed from now on: with EN high the rings
+  // start over at phase zero, counting their start delays from now; with
+  // EN low they wait for its rise.
   task automatic restart(input string file, input longint unsigned seed_value);
     reseed(seed_value);
     load(file);
     init_flicker();
-    start_p += $realtime * 1e-9;
-    start_n += $realtime * 1e-9;
-    phase_p = 0.0;
-    phase_n = 0.0;
     t_last = $realtime * 1e-9;
+    if (awake) begin
+      phase_p = 0.0;
+      phase_n = 0.0;
+      t_en = t_last;
+    end
     disable replica;
   endtask
+
+  // EN: low stops the rings where they stand, so the mixers see no edges;
+  // on its rise each ring leaves the common-mode state (phase zero) after
+  // its own start delay
+  always @(en) begin
+    if (awake && en !== 1'b1) begin
+      advance($realtime * 1e-9);
+      awake = 0;
+    end else if (!awake && en === 1'b1) begin
+      advance($realtime * 1e-9);
+      awake = 1;
+      t_en = $realtime * 1e-9;
+      phase_p = 0.0;
+      phase_n = 0.0;
+    end
+  end
 
   initial begin
     if (!$value$plusargs("gonbeat_model=%s", path)) $fatal(1, "gonbeat_model: no +gonbeat_model=FILE");

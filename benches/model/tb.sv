@@ -6,11 +6,12 @@ module tb;
   real  vinp, vinn, vcm;
   logic clk = 1'b0;
   logic rst_n = 1'b0;
-  logic cal, done, err;
+  logic cal, en, done, err;
   logic [3:0] trim, fd;
 
-  gonbeat_model core (.vinp(vinp), .vinn(vinn), .vcm(vcm), .clk(clk), .cal(cal), .trim(trim), .fd(fd));
-  cal_ctrl ctrl (.clk(clk), .rst_n(rst_n), .fd(fd), .trim(trim), .cal(cal), .done(done), .err(err));
+  gonbeat_model core (.vinp(vinp), .vinn(vinn), .vcm(vcm), .clk(clk), .cal(cal), .en(en), .trim(trim), .fd(fd));
+  cal_ctrl ctrl (.clk(clk), .rst_n(rst_n), .sleep(1'b0), .fd(fd), .trim(trim), .cal(cal), .en(en), .done(done),
+                 .err(err));
 
   always #50 clk = ~clk;
 
