@@ -33,8 +33,9 @@ XS2S1 R2A1  TRIM1 R2A0  VSS sg13_lv_nmos w=20.8u l=0.13u
 XS2S0 R2A0  TRIM0 R2B   VSS sg13_lv_nmos w=41.6u l=0.13u
 
 * sleep switch, in series with R2 and tracked by the calibration like the
-* rest of R2; 24 um keeps it under 0.2 % of R2 at ff_hot and code 1111
-XS2EN R2B EN VSS VSS sg13_lv_nmos w=24u l=0.13u
+* rest of R2. Its share of R2 at ff_hot and code 1111 must stay under 0.2 %:
+* 24 um gave 0.18 % as one device but 0.21 % drawn in short fingers.
+XS2EN R2B EN VSS VSS sg13_lv_nmos w=28u l=0.13u
 
 * bleed leg, switched in by REF
 * Its current moves the ring by about Gb / (16 C) whatever the corner, so

@@ -33,6 +33,7 @@ GUARD = 0.6
 # floorplan
 FINGER_RING = 6.0
 FINGER_SMALL = 4.0
+FINGER_SLEEP = 1.75  # short fingers keep the sleep row low
 COLUMN_GAP = 0.9
 FEEDFORWARD_PIECES = 2
 UNIT_LENGTH = 60.0
@@ -40,7 +41,8 @@ RPPD_GAP = 1.2
 STAGE_ORDER = [0, 7, 1, 6, 2, 5, 3, 4]
 
 # vertical order of the rows that Metal3 lanes cross, top down
-SLOT = {"feedforward": 0, "vdd": 1, "ring": 2, "vtune": 3, "tune top": 4, "tune bottom": 5, "tune switch": 6}
+SLOT = {"feedforward": 0, "vdd": 1, "ring": 2, "vtune": 3, "tune top": 4, "tune bottom": 5, "tune switch": 6,
+        "sleep switch": 7}
 
 
 def snap(value):
@@ -438,7 +440,8 @@ class Vco:
         self.used = set()
         ring = Channel("ring", pitch=1.0, track=0.26)
         tune_top, tune_bottom, tune_switch = Channel("tune top"), Channel("tune bottom"), Channel("tune switch")
-        self.channels = [ring, tune_top, tune_bottom, tune_switch]
+        sleep_switch = Channel("sleep switch")
+        self.channels = [ring, tune_top, tune_bottom, tune_switch, sleep_switch]
         for c in self.channels:
             c.height = heights.get(c.name, c.height)
         lanes = self.lanes = Lanes()
@@ -624,24 +627,35 @@ class Vco:
         for start, (_, d) in zip(starts, switches):
             draw_mos(drawing, d, start + 0.5, s_top, 1, "VSS", bottom_guard + half, tune_switch)
 
+        # sleep switch in its own row under the trim switches, below the R2 end that it opens
+        sleep = self.mos("XS2EN", FINGER_SLEEP)
+        sleep_switch.y0 = bottom_guard - half - 0.6 - sleep_switch.height
+        sleep_top = sleep_switch.y0 - 0.85
+        floor_guard = sleep_top - sleep.height - 0.8 - half
+        r2b = [s[0] for c in (tune_top, tune_switch) for s in c.stripes if s[1] == sleep.drain]
+        sleep_step = 0.5 + sleep.reach + COLUMN_GAP
+        sleep_start = min(max(sum(r2b) / len(r2b) - sleep_step / 2, 1.5), width - 1.0 - sleep_step)
+        draw_mos(drawing, sleep, sleep_start + 0.5, sleep_top, 1, "VSS", floor_guard + half, sleep_switch)
+
         # guard ring: frame, bars between the rows, bars between the tune groups
         left, right = 0.0, width
-        frame = (left - half, bottom_guard - half, right + half, top_guard + half)
+        frame = (left - half, floor_guard - half, right + half, top_guard + half)
         ptap(drawing, left - half, frame[1], left + half, frame[3])
         ptap(drawing, right - half, frame[1], right + half, frame[3])
-        for y in (bottom_guard, 0.0, bar_y, top_guard):
+        for y in (floor_guard, bottom_guard, 0.0, bar_y, top_guard):
             ptap(drawing, left, y - half, right, y + half, (GUARD, 0))
         inner = [g for g in guards if left + 1.0 < g < right - 1.0]
         for g in inner:
             ptap(drawing, g - half, body_bottom - 1.2, g + half, 0.0, (0, GUARD))
         for g in [left, right] + inner:
             tune_top.tap(g, "VSS")
-        for c in (tune_bottom, tune_switch):
+        for c in (tune_bottom, tune_switch, sleep_switch):
             c.tap(left, "VSS")
             c.tap(right, "VSS")
 
         # ports: each input at the nearer side of its channel, phases at the ring channel's ends
-        for c, nets in ((tune_bottom, ["VIN"]), (tune_switch, ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "REF"])):
+        for c, nets in ((tune_bottom, ["VIN"]), (tune_switch, ["TRIM0", "TRIM1", "TRIM2", "TRIM3", "REF"]),
+                        (sleep_switch, ["EN"])):
             for net in nets:
                 xs = [s[0] for s in c.stripes if s[1] == net]
                 c.exit(left - 1.0 if sum(xs) / len(xs) < width / 2 else right + 1.0, net)
@@ -655,7 +669,7 @@ class Vco:
         # lanes for the tune network's nets that span rows, and for VTUNE and VDD
         rails = {"VTUNE": ("vtune", sum(vtune_y) / 2), "VDD": ("vdd", sum(vdd_y) / 2)}
         found = {}
-        for c in (tune_top, tune_bottom, tune_switch):
+        for c in (tune_top, tune_bottom, tune_switch, sleep_switch):
             for net in c.nets():
                 found.setdefault(net, []).append(c)
         for net in sorted(found):
