@@ -15,11 +15,11 @@ BITS = 4
 
 
 def controller(path):
-    """SETTLE, WINDOW and THRESHOLD of the cal_ctrl that the deck compiled
-    for itself, so that an older run is read with its own search."""
+    """WAKE, SETTLE, WINDOW and THRESHOLD of the cal_ctrl that the deck
+    compiled for itself, so that an older run is read with its own search."""
     text = path.read_text()
     values = {}
-    for name in ("SETTLE", "WINDOW", "THRESHOLD"):
+    for name in ("WAKE", "SETTLE", "WINDOW", "THRESHOLD"):
         found = re.search(rf'\.param/l "{name}" [^;]*C4<([01]+)>;', text)
         if not found:
             raise runs.PlotError(f"{path} has no parameter {name}")
@@ -43,14 +43,19 @@ def trace(folder, corner):
     before = edges - BEFORE_EDGE
     ones = sum((np.interp(before, t, w[f"fd{k}"]) > high).astype(int) for k in range(4))
     code = sum((w[f"trim{b}"] > high).astype(int) << b for b in range(BITS))
-    level = {name: (w[name] > high).astype(int) for name in ("cal", "done", "err")}
+    level = {name: (w[name] > high).astype(int) for name in ("cal", "en", "done", "err")}
 
-    # each step: SETTLE cycles, WINDOW counted, one to decide
+    # The first step waits WAKE cycles from the edge that raised EN, the
+    # others SETTLE cycles; each counts WINDOW cycles and decides on the next.
+    enabled = np.nonzero(np.interp(edges + converter.T_CLK / 2, t, w["en"]) > high)[0]
+    if len(enabled) == 0:
+        raise runs.PlotError(f"{corner}: EN never rose")
     length = search["SETTLE"] + search["WINDOW"] + 1
+    first = enabled[0] + search["WAKE"]
     steps = []
     for s in range(BITS):
-        counted = s * length + search["SETTLE"] + np.arange(search["WINDOW"])
-        decide = s * length + length - 1
+        counted = (first if s == 0 else first + search["WINDOW"] + (s - 1) * length + 1 + search["SETTLE"]) + np.arange(search["WINDOW"])
+        decide = counted[-1] + 1
         if decide >= len(edges) - 1:
             runs.note(NAME, f"{corner}: the trace ends before step {s} is decided")
             break
@@ -94,7 +99,7 @@ def main():
             middle.annotate(str(step["count"]), (step["decide"], step["count"]), xytext=(3, 3),
                             textcoords="offset points", fontsize=8, color=colour)
         offset = 0.08 * index
-        for row, name in enumerate(("err", "done", "cal")):
+        for row, name in enumerate(("err", "done", "cal", "en")):
             bottom.plot(x, row + offset + 0.7 * run["level"][name], color=colour, linewidth=1)
         thresholds.add(run["threshold"])
         print(f"{corner}: code {run['final']} ({run['final']:04b}), {done}, ERR {run['err']}, "
@@ -110,8 +115,8 @@ def main():
     top.set_yticks([0, 4, 8, 12, 15])
     top.legend(fontsize=8, loc="lower right")
     middle.set_ylabel("FD ones in the step")
-    bottom.set_yticks([0.35, 1.35, 2.35], ["ERR", "DONE", "CAL"])
-    bottom.set_ylim(-0.2, 3.1)
+    bottom.set_yticks([0.35, 1.35, 2.35, 3.35], ["ERR", "DONE", "CAL", "EN"])
+    bottom.set_ylim(-0.2, 4.1)
     bottom.set_xlabel("rising clock edges (10 MHz) after reset release")
     bottom.set_xlim(-2, max(float(np.max(line.get_xdata())) for line in top.lines))
     for axes in (top, middle, bottom):
