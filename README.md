@@ -8,6 +8,8 @@ turn each main ring into a beat of a few MHz in quadrature, and XOR FDCs
 count the beat edges at 10 MHz. Level shifters pass the four FDC bitstreams
 to the 1.2 V logic (gonbeat_dig), where a start-up search (cal_ctrl) sets a
 4-bit trim of both tune networks and a register passes the bitstreams out.
+SLEEP stops every ring and opens every static path of the core between
+bursts; the code is kept and checked on wake.
 Decimation is off-chip, in the Python package dsp/. The datasheet is
 doc/datasheet.md.
 
@@ -18,9 +20,9 @@ doc/datasheet.md.
                                                      \-> dff_mix QP (CLK=R90) -> fdc -> lvl_up -> FD1
  VINN -> in_short -XN-> vco N (same cell)          -PH0-> dff_mix IN (CLK=R0)  -> fdc -> lvl_up -> FD2
                                                      \-> dff_mix QN (CLK=R90) -> fdc -> lvl_up -> FD3
- VCM  ----------------> vco R (same cell: REF=1, TRIM=1000) -PH0=R0, PH90=R90 (replica quadrature taps)
- CLK (10 MHz, 1.2 V) -> clock buffer (0.75 V) -> fdc;  CLK -> gonbeat_dig
- FD[3:0] -> gonbeat_dig (1.2 V): cal_ctrl -> CAL, TRIM[3:0], DONE, ERR; output register -> DOUT[3:0]
+ VCM  -> in_short -XR-> vco R (same cell: REF=EN, TRIM=1000) -PH0=R0, PH90=R90 (replica quadrature taps)
+ CLK (10 MHz, 1.2 V) -> clk_buf (NAND with EN, 0.75 V) -> fdc;  CLK -> gonbeat_dig
+ RST_N, SLEEP -> gonbeat_dig (1.2 V): synchronisers, cal_ctrl -> CAL, EN, TRIM[3:0], DONE, ERR; output register -> DOUT[3:0]
 ```
 
 The converter output is D = count(FD2, FD3) - count(FD0, FD1), which rises

@@ -14,9 +14,9 @@ by its logic; decimation is off-chip (the Python package dsp/ does it).
                                                      \-> dff_mix QP (CLK=R90) -> fdc -> lvl_up -> FD1
  VINN -> in_short -XN-> vco N (same cell)          -PH0-> dff_mix IN (CLK=R0)  -> fdc -> lvl_up -> FD2
                                                      \-> dff_mix QN (CLK=R90) -> fdc -> lvl_up -> FD3
- VCM  ----------------> vco R (same cell: REF=1, TRIM=1000) -PH0=R0, PH90=R90 (replica quadrature taps)
- CLK (10 MHz, 1.2 V) -> clock buffer (0.75 V) -> fdc;  CLK -> gonbeat_dig
- FD[3:0] -> gonbeat_dig (1.2 V): cal_ctrl -> CAL, TRIM[3:0], DONE, ERR;  output register -> DOUT[3:0]
+ VCM  -> in_short -XR-> vco R (same cell: REF=EN, TRIM=1000) -PH0=R0, PH90=R90 (replica quadrature taps)
+ CLK (10 MHz, 1.2 V) -> clk_buf (NAND with EN, 0.75 V) -> fdc;  CLK -> gonbeat_dig
+ RST_N, SLEEP -> gonbeat_dig (1.2 V): synchronisers, cal_ctrl -> CAL, EN, TRIM[3:0], DONE, ERR;  output register -> DOUT[3:0]
 ```
 
 Each main ring runs at f_VCO, which falls as its input rises. The replica
@@ -41,19 +41,21 @@ difference of the quantized phase difference of the two halves.
 | VINP, VINN | analog in | 0.20 to 0.40 V | differential input, each VCM +/- 100 mV at full scale; each drives its main ring's R1 |
 | VCM | analog in | 0.30 V | input common mode from the sensor front end; the replica's input and the calibration short |
 | CLK | in | 1.2 V | 10 MHz sampling clock, rising edge samples |
-| RST_N | in | 1.2 V | active-low reset, asserted asynchronously; release it synchronously to CLK (see integration) |
+| RST_N | in | 1.2 V | active-low reset, asserted asynchronously; its release passes two flops on CLK inside the logic |
+| SLEEP | in | 1.2 V | high stops the core: every ring stops, every static path opens, TRIM is kept; asynchronous, through two flops on CLK |
 | DOUT[3:0] | out | 1.2 V | FD0..FD3 registered on the rising CLK edge, 0 in reset |
-| DONE | out | 1.2 V | high once the trim search has ended; DOUT is valid from then |
-| ERR | out | 1.2 V | high with DONE if the search saw a broken converter: a half that counts almost nothing, or the halves too far apart |
+| DONE | out | 1.2 V | high once the trim search, or the check after a wake, has ended; DOUT is valid from then; low in sleep |
+| ERR | out | 1.2 V | high with DONE if the search or the wake check saw a broken converter: a half that counts almost nothing, or the halves too far apart |
 | VDD | supply | 0.70 to 0.80 V | rings, mixers, FDCs, level shifter inputs (the harvester rail) |
 | VDDD | supply | 1.2 V +/- 10 % | level shifter outputs, input switches, logic |
 | VSS | ground | | one ground |
 
 Between the analog core (analog/gonbeat_core.sp) and the logic
-(rtl/gonbeat_dig.sv) run FD[3:0] (core to logic), TRIM[3:0] and CAL
-(logic to core). TRIM and CAL are 1.2 V signals on the gates of the tune
-networks' and the input switches' sg13_lv NMOS, so no down-shifter is
-needed.
+(rtl/gonbeat_dig.sv) run FD[3:0] (core to logic), TRIM[3:0], CAL and EN
+(logic to core). TRIM, CAL and EN are 1.2 V signals on the gates of sg13_lv
+devices (the tune networks' switches, in_short's gates and switches, the
+clock buffer's NAND), so no down-shifter is needed. EN is low in reset and
+in sleep.
 
 ## Operating conditions
 
@@ -108,19 +110,43 @@ figures are printed for information. A fast die calibrated at 0.70 V and
 
 ## Calibration sequence
 
-After RST_N rises, the logic holds CAL high, which ties both main rings'
-inputs to VCM through in_short, and sets TRIM to 1000. For each trim bit
-from the MSB down it waits 3 clocks for the tune network to settle, counts
-the ones on FD[3:0] over 16 clocks (0 to 64), and clears the bit if the
-count is above the threshold 26, else keeps it; then it sets the next bit.
-The count is 12.8 counts a MHz of the two halves' beat sum, so the search
-parks the beat centre near 2.0 MHz; the threshold is half a trim step above
-the centre, floor(12.8 x (2.0 + 0.21 / 2)), because the largest trim step
-measured is 0.21 MHz. After the fourth decision it releases CAL and raises
-DONE, 80 clocks after reset on every corner run. ERR rises with DONE when a
-half counted fewer than 2 in any step, the halves differed by more than 5
-counts, or the last count was outside 8 to 48. A TRIM code step is 0.08 to
-0.21 MHz of beat depending on corner and code.
+RST_N's release passes two flops on CLK. While the logic is in reset, EN
+is low, so the rings are stopped, CAL is high, which ties both main rings'
+inputs to VCM through in_short once EN rises, and TRIM is 1000. On the
+second clock edge after the release the logic raises EN, and the search
+waits 13 clocks (WAKE) before it counts: 1 us for the rings to start from
+their stopped state (the start_sleep row bounds that start to 1 us) and
+three clocks for the tune network to settle. For each trim bit from the
+MSB down it counts the ones on FD[3:0] over 16 clocks (0 to 64), and
+clears the bit if the count is above the threshold 26, else keeps it; then
+it sets the next bit and waits 3 clocks. The count is 12.8 counts a MHz of
+the two halves' beat sum, so the search parks the beat centre near
+2.0 MHz; the threshold is half a trim step above the centre, floor(12.8 x
+(2.0 + 0.21 / 2)), because the largest trim step measured is 0.21 MHz.
+After the fourth decision it releases CAL and raises DONE, 92 clocks after
+the release of RST_N. ERR rises with DONE when a half counted fewer than 2
+in any step, the halves differed by more than 5 counts, or the last count
+was outside 8 to 48. A TRIM code step is 0.08 to 0.21 MHz of beat
+depending on corner and code.
+
+## Sleep
+
+SLEEP high, after its two flops, lowers EN and DONE and raises CAL. EN low
+opens the sleep switch at the VSS end of each vco's R2 and the replica's
+bleed leg, opens in_short's pass, shorting and replica input switches, and
+stops the 0.75 V clock low in clk_buf, with every StrongARM in precharge.
+VTUNE then floats up to VDD less a threshold and every ring stops with its
+nodes near VDD; only leakage is left. TRIM is kept.
+
+When SLEEP falls after a finished search, the logic raises EN, waits the
+same 13 clocks, and counts the FD ones over 16 clocks with the inputs
+shorted. A count that fails the search's tests (each half at least 2, the
+halves at most 5 apart, the sum 8 to 48) raises ERR with DONE. A sum more
+than 3 counts (one trim step, 12.8 x 0.21) from the threshold starts a new
+search from 1000, as for a die that slept cold and woke hot, and DONE
+follows 112 clocks after SLEEP falls. Otherwise DONE rises with TRIM
+unchanged, 32 clocks after SLEEP falls. SLEEP during a search stops it, and
+the search starts again from 1000 with its 13-clock wait when SLEEP falls.
 
 The replica's bleed leg sets the beat centre near 1.85 MHz at code 1000 at
 every corner, whatever f_REF does (13.3 MHz at ss_cold, 22.7 MHz at tt, 36.0
@@ -170,12 +196,12 @@ mismatch samples a corner (beat_mc), is in the results.
 
 ## Integration
 
-- RST_N is not synchronised inside the block; the flow timed its release
-  against CLK (removal slack in the flow's report). Drive it from a
-  register on CLK, or add a synchroniser.
+- RST_N and SLEEP may change at any time: each passes two flops on CLK
+  inside the logic, so a sleep or a reset release takes effect on the
+  second clock edge. RST_N asserts at once.
 - The outputs are registered on CLK; the flow assumed 20 ns of external
-  delay at DOUT, DONE and ERR and 0.35 pF on each TRIM line inside the
-  macro.
+  delay at DOUT, DONE and ERR and 0.35 pF on each TRIM line and on EN
+  inside the macro.
 - The decimation is off-chip: dsp/ holds a second-order CIC (ratio 64 gives
   156.25 kHz) and the SNDR measurement; `python3 -m dsp FILE --fin HZ
   --band HZ --ratio 64` reads a bitstream file of DOUT.
