@@ -12,6 +12,8 @@ import spicerun  # noqa: E402
 
 T_CLK, T_EDGE0, T_RELEASE = 100e-9, 50e-9, 230e-9
 SETTLE, COUNTED = 3, 32
+# gonbeat_dig releases its reset through two flops
+SYNC = 2
 STEPS_MV = (-200, -100, 0, 100, 200)
 CAL_NAMES = ("clk", "done", "err", "cal", "en", "trim0", "trim1", "trim2", "trim3",
              "fd0", "fd1", "fd2", "fd3", "qip", "qqp", "qin", "qqn")
@@ -59,6 +61,20 @@ def beats(t, w, level, t_from, t_to):
     return p, n
 
 
+def search_cycles():
+    """Clock edges from reset release to DONE as rtl/cal_ctrl.sv's
+    parameters set them: the synchroniser, the first step's WAKE wait, the
+    other three steps' SETTLE, each step's WINDOW and its decision."""
+    text = (spicerun.ROOT / "rtl/cal_ctrl.sv").read_text()
+    value = {}
+    for name in ("WAKE", "SETTLE", "WINDOW"):
+        found = re.search(rf"localparam logic \[\d+:0\] {name}\s*=\s*\d+'d(\d+)\s*;", text)
+        if not found:
+            raise spicerun.SimError(f"rtl/cal_ctrl.sv has no localparam {name}")
+        value[name] = int(found.group(1))
+    return SYNC + value["WAKE"] + value["WINDOW"] + 1 + 3 * (value["SETTLE"] + value["WINDOW"] + 1)
+
+
 def analyse_cal(folder, corner):
     t, w = load(folder, CAL_NAMES)
     high = corner["vddd"] / 2
@@ -72,8 +88,7 @@ def analyse_cal(folder, corner):
     t_done = t[rise[0] + 1]
     edges = T_EDGE0 + np.arange(int(t_done / T_CLK) + 2) * T_CLK
     res = {"cal_cycles": int(np.count_nonzero((edges > T_RELEASE) & (edges <= t_done)))}
-    # the deck stops once DONE is up and CAL down
-    end = t[-1]
+    end = t[-1] - 1e-9
     res["code"] = sum(int(at(f"trim{b}", end)) << b for b in range(4))
     res["err"] = int(at("err", end))
     res["released"] = int(not at("cal", end))
@@ -169,7 +184,9 @@ def main():
     # normal priority; the steps, which start at its code, yield a little
     # to the other corners' calibration decks, and every other bench's runs
     # yield to both.
-    cal_text = spicerun.deck("converter calibration", body("converter.sp", {}), parents=PARENTS, header=header)
+    tend = T_EDGE0 + (int(np.ceil((T_RELEASE - T_EDGE0) / T_CLK)) + search_cycles() + 1) * T_CLK + 5e-9
+    cal_text = spicerun.deck("converter calibration", body("converter.sp", {"tend": f"{tend:.4e}"}),
+                             parents=PARENTS, header=header)
     cal = run_all(out, {"cal": (cal_text, analyse_cal)}, corner, nice=0)["cal"]
     steps = run_all(out, step_decks(cal["code"], header), corner, nice=5)
     counts = [steps[step_name(mv)]["count"] for mv in STEPS_MV]

@@ -1,6 +1,6 @@
 converter: calibration deck, gonbeat_core with gonbeat_dig co-simulated
 .include $ROOT/benches/drivers.sp
-.param vcm=0.30 sdc=0
+.param vcm=0.30 sdc=0 tend=9.6u
 
 * supplies and sources through the sensor front end's 1 kohm
 VDD  vdd   0 {vdd}
@@ -42,17 +42,15 @@ XDEN ens    en    vddd 0 drv12
 * 0.25 ns and 55k at 1 ns, where a quarter of the points were rejected.
 .options method=gear reltol=1e-3 rshunt=1e9 xtrtol=4 klu
 .csparam rail={vddd}
+.csparam tstop={tend}
 
 .control
 shell iverilog -g2012 -o cal_ctrl_cosim.vvp -s cal_ctrl_cosim $ROOT/benches/cal_ctrl_cosim.sv $ROOT/rtl/gonbeat_dig.sv $ROOT/rtl/cal_ctrl.sv
 save clk done err cal en trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn
 
-* The deck ends once DONE is up and CAL released; the held code's beat and
-* power come from the 0 mV step. tstop bounds a search that never ends.
-let high = 0.9*rail
-let low = 0.1*rail
-stop when v(done) > $&high when v(cal) < $&low
-tran 1n 10.5u 0 0.5n
+* The deck ends two clocks after the search's last decision (tend, set by
+* the bench); the held code's beat and power come from the 0 mV step.
+tran 1n $&tstop 0 0.5n
 rusage all
 linearize clk done err cal en trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn
 wrdata converter.txt clk done err cal en trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn

@@ -12,7 +12,12 @@ VCO_NET = re.compile(r"\.x([rt])\.(\w+)")
 ERRORS = re.compile(r"^(error|.*fatal|.*timestep too small|.*singular matrix|.*aborted|.*stepping failed)",
                     re.I | re.M)
 SINGULAR = re.compile(r"Warning: singular matrix:[^\n]*")
-GMIN_START, GMIN_DONE = "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"
+# ngspice's operating point falls back from dynamic gmin stepping to true
+# gmin stepping and then to source stepping; each solve that started
+# stepping must end with one of them completed
+STEPPING_START = "Note: Starting dynamic gmin stepping"
+STEPPING_DONE = re.compile(r"Note: (?:Dynamic gmin|True gmin|Source) stepping completed")
+STEPPING_PASSED = re.compile(r"Warning: (?:Dynamic gmin|True gmin) stepping failed")
 
 
 class SimError(RuntimeError):
@@ -103,11 +108,11 @@ def finish(folder, process, name, outputs=()):
     """Wait for a run; raise SimError on an error exit, an ngspice error or a missing output."""
     code = process.wait()
     log = (Path(folder) / f"{name}.log").read_text(errors="replace")
-    # operating points that gmin stepping carried past singular iterates,
-    # every stepping completed; stderr and stdout interleave, so the notes
-    # are counted rather than read in order
-    recovered = log.count(GMIN_START) == log.count(GMIN_DONE) > 0
-    judged = SINGULAR.sub("", log) if recovered else log
+    # operating points that stepping carried past singular iterates or a
+    # failed first stepping, every solve completed; stderr and stdout
+    # interleave, so the notes are counted rather than read in order
+    recovered = log.count(STEPPING_START) == len(STEPPING_DONE.findall(log)) > 0
+    judged = STEPPING_PASSED.sub("", SINGULAR.sub("", log)) if recovered else log
     found = ERRORS.search(judged)
     if code != 0 or found:
         raise SimError(f"{name}: ngspice exit {code}: {found.group(0) if found else log[-400:]}")
