@@ -449,14 +449,31 @@ takes its wiring from its extracted layout once drawn.
 
 ## Converter run time
 
-The converter bench runs one calibration deck a corner (reset, the search
-with cal_ctrl in Icarus through d_cosim, then ten cycles with the code held
-for beat0 and power). The controller's wrapper writes the code at DONE, and
-the five DC steps start then, side by side, each its own deck held at that
-code and started from a differential .ic with three settle cycles. A
-prediction of the code from the rings alone, to start the steps at once,
-missed at tt and ss_cold in the CI run of commit eb8c9fd (a count near the
-threshold) and wasted ten step decks, so the bench no longer predicts.
+The converter bench runs one calibration deck a corner: reset with the
+rings stopped, the search with gonbeat_dig in Icarus through d_cosim, to
+one clock after the search's last decision. The five DC steps start at the
+code that it found, side by side, each its own deck held at that code and
+started from a differential .ic with three settle cycles; the 0 mV step
+also gives beat0 and power. The calibration deck is CI's longest serial
+run, so it keeps the normal priority, the steps run at nice 5 and every
+other command bench's ngspice runs at nice 19: when more runs than cores
+are waiting, the calibration decks get their cores first. A prediction of
+the code from the rings alone, to start the steps at once, missed at tt
+and ss_cold in the CI run of commit eb8c9fd (a count near the threshold)
+and wasted ten step decks, so the bench does not predict.
+
+The step cap was measured again on a 0 mV step deck at tt, code 1001, on
+the drawn vco before its sleep switch (session runs):
+
+| step cap | time points (rejected) | Newton iterations | beat, mean of P and N |
+|---|---|---|---|
+| 0.25 ns | 16080 (627) | 70903 | 2.0021 MHz |
+| 0.5 ns | 9551 (867) | 52096 | 2.0178 MHz |
+| 1 ns | 8333 (1989) | 54801 | not read |
+
+Both decks counted the same 50 FD ones; the 0.5 ns cap moves the beat by
+0.016 MHz (0.06 % of f_VCO) and saves a quarter of the iterations, so the
+converter's decks now cap their steps at 0.5 ns.
 
 Profile of the first cut at tt (0.6 us, one thread): 31 % of the time points
 rejected, 7 to 10 Newton iterations a point, 88 % of the time in device
@@ -614,8 +631,7 @@ fails as installed and is left out; its KLayout DRC, run once by hand,
 reports only metal density and coverage rules over the bare block. The
 slack uses the flow's one nominal RC set at both corners.
 
-RST_N is not synchronised in the block: the SDC assumes a register on
-CLK releases it. The controller bench (ctrl_rtl) now runs gonbeat_dig
+The controller bench (ctrl_rtl) runs gonbeat_dig
 against the model: 89 cases, each a parameter set scaled from the model's
 tt set, every decision checked against a reference search from the fd
 that the logic sees, DONE at edge 80, ERR as the case expects, and the
@@ -624,6 +640,70 @@ every output for X or Z in reset and 110 edges after. The planted logic
 fault (the decision compare `>=` for `>`) made 29 cases fail, all on the
 reference search; the beat check alone would not have caught it (0.256 MHz
 worst).
+
+### Sleep and the synchronisers
+
+gonbeat_dig now takes SLEEP and drives EN. RST_N asserts at once and is
+released through two flops on CLK; SLEEP passes two flops with no reset
+(they only hold samples of the pin and fill within the two edges that the
+reset release takes). cal_ctrl has three modes: the search, the wake
+check and the held code. EN is low in reset and in sleep. Every search
+start waits WAKE = 13 clocks with EN and CAL high (1 us for the rings'
+start, then three settle clocks), so DONE comes 92 clocks after the
+release: 2 for the synchroniser, 13 + 16 + 1 for the first step and 3 x 20
+for the others. After a sleep that followed DONE, the wake check counts
+16 clocks after its WAKE wait: a count that fails the search's tests
+raises ERR with DONE, a sum more than 3 counts from the threshold (one
+trim step, 12.8 x 0.21 = 2.69 counts, rounded) reruns the search from
+1000, and otherwise DONE rises with the code kept, 32 clocks after SLEEP
+falls. A sweep on the model (session run) of 2460 dies that did not move
+while asleep, five f_REF settings and beats of 1.40 to 2.60 MHz, read 23
+to 29 on wake, so every one kept its code; a threshold of 2 counts would
+have rerun 67 of them. The model (model/gonbeat_model.sv) takes EN: its
+main rings' phases stop while EN is low, and each ring starts after its
+own delay counted from EN's rise.
+
+ctrl_rtl holds 114 cases, with the sleep cases: sleep after DONE at each
+corner's parameters, sleep during the search, during its wake wait and
+during the wake check, reset while asleep, SLEEP and RST_N changing on,
+just before and just after a clock edge (every edge checks each
+synchroniser's output against the pin and every output against the
+reference, so a split state would show), a dead half after wake, and dies
+moved by +/-0.5 MHz while asleep (the search reruns and ends within
+0.08 MHz of the centre) or by 0.05 MHz (code kept). The reset test covers
+EN. The listed late start (a ring starting 0.7 us after EN) now passes,
+since the first count waits for the ring. In a session run the planted
+logic fault made 45 cases fail. The flow (session run, benches/ctrl_flow)
+gave 427 cells with 41 flip-flops on a 24,874 um2 die, 0 violations, and
+slack 0.370 ns (slow) and 0.128 ns (fast). SLEEP and RST_N are constrained
+like the old RST_N (20 ns input delay), which only keeps each pin's wire
+to its first flop short; EN carries 0.35 pF like a TRIM line.
+
+## Sleep in the circuit
+
+EN low opens a 28 um NMOS switch at the VSS end of each vco's R2, the
+replica's bleed leg (its REF is EN), in_short's pass and shorting switches
+(their gates are EN and not CAL, EN and CAL) and the replica's own input
+switch, a twin of the pass switches, and clk_buf (NAND2 of CLK and EN and
+an inverter) stops the 0.75 V clock low. With R1 and R2 open, VTUNE
+floats up until the ring NMOS are off and every ring node sits near VDD.
+
+The R2 switch is part of R2 and the calibration tracks it; it must stay
+under 0.2 % of R2 at ff_hot and code 1111 (the lowest R2). On the
+extracted vco (session runs at the operating point, V(R2B) over the
+voltage across R2) the switch drawn at 24 um in 1.75 um fingers took
+0.214 %, one 24 um device in the schematic 0.185 %; at 28 um it takes
+0.181 % at ff_hot, 0.136 % at tt and 0.107 % at ss_cold. The vco cell
+grew from 20,187 to 21,026 um2 with the switch's own row (signoff/vco.toml,
+session run: DRC clean, LVS match, beat_code1000 unchanged at 1.852,
+1.831 and 1.747 MHz).
+
+The start from sleep is measured on one vco (benches/vco_wake.sp): the
+operating point with EN low, in_short open, is the state that a long
+sleep leaks into (VTUNE 0.67 to 0.76 V, every ring node within 25 mV of
+VDD); EN then rises through a 1.2 V driver. Session runs with five
+mismatch samples a corner: 0.032 to 0.047 us at tt, 0.065 to 0.088 us at
+ss_cold, 0.020 to 0.027 us at ff_hot, about a CPU-minute a run.
 
 ## Failures and fixes
 
@@ -821,20 +901,62 @@ worst).
     file in the temporary folder and deletes it, and signoff built the two
     circuit faults' layouts at once. Fix: `make layout` gives each build its
     own temporary folder.
+41. **The drawn sleep switch took too much of R2.** Symptom: 0.214 % of R2
+    at ff_hot and code 1111, over 0.2 %. Cause: the short fingers that keep
+    the switch row low conduct less than one wide device of the same
+    width (0.185 %). Fix: 28 um, 0.181 %.
+42. **A ring with its input held did not sleep.** Symptom: in the first
+    vco_wake deck, VIN held at 0.30 V through 1 kohm, VTUNE stayed near
+    0.43 V with EN low and the ring kept running at tt. Cause: R1 to a
+    driven input drains VTUNE; only in_short's open pass switch lets it
+    float. Fix: the deck drives VIN through in_short, as the core does.
+43. **A runaway die passed the ERR limit.** Symptom: ctrl_rtl's runaway
+    case (a beat near 4.5 MHz at every code) ends at 0000 with ERR low, now
+    a listed miss. Cause: an FDC takes at most one transition a clock, so
+    near 4.5 MHz the counts read 47 to 53, not about 58, and the last
+    count (47 or 49 with the noise draws) can fall inside the limit of 48.
+    It was marginal before: the old logic fails it with another bench
+    seed. Not mended: a test for a search that ends at 0000 more than a
+    step above the threshold (or at 1111 below it) would change ERR's
+    definition.
+44. **The worst-beat cases had moved.** Symptom: with the WAKE wait, the
+    controller bench's worst low and high cases were no longer the worst.
+    Fix: the sweep that chose them (7260 cases, no ERR) was rerun and its
+    new worst cases put in; the worst is -0.285 MHz at ff_hot.
+45. **SLEEP left untimed failed the flow's setup check.** Symptom: with
+    SLEEP declared a false path, the first synchroniser flop's D pin
+    showed as unconstrained. Fix: SLEEP is constrained like RST_N.
+46. **The model gave an FD edge in sleep.** Symptom: a parameter restart
+    while EN was low zeroed the ring phases and gave one edge. Fix: a
+    restart while asleep leaves the phases alone.
+47. **The calibration deck's operating point needed source stepping.**
+    Symptom: the converter's calibration deck, which starts with EN low,
+    stopped the bench on "Dynamic gmin stepping failed". Cause: with R1
+    and R2 open each VTUNE hangs on the rings' subthreshold currents and
+    rshunt alone, and both gmin steppings failed before source stepping
+    found the point. Fix: benches/spicerun.py takes an operating point as
+    found when every solve that started stepping ended with a stepping
+    completed (gmin or source); a stepping that failed outright still
+    fails the run.
+48. **ngspice's stop condition ended the deck with a convergence message.**
+    Symptom: with `stop when` DONE and CAL, the calibration deck printed
+    "Too many iterations without convergence" at the stop, and linearize
+    filled the rest of the interval to tstop. Fix: the deck runs to a
+    fixed end one clock after the search's last decision, which the bench
+    computes from cal_ctrl's WAKE, SETTLE and WINDOW.
+49. **The INL bench's repeat figure looked misprinted.** Symptom: signoff
+    would not judge repeat_ppm = 0.0003 against its 2 ppm limit ("seems
+    not to be printed in ppm"). Cause: after the sleep switch the repeated
+    point agreed to well under a thousandth of a ppm at tt. Fix: the bench
+    gives as_printed for repeat_ppm.
 
 ## Open limits
 
-- A ring that starts five to seven clocks into the first counting window
-  loses fewer counts than the halves' difference limit must allow, so ERR
-  stays low while the first decision is wrong (up to +0.46 MHz of final
-  beat error on the model; a scratch sweep at tt with the model's earlier
-  noise generator found 236 of 930 late starts of the N ring missing, and
-  other corners were not swept). The controller bench keeps one such case,
-  quiet, as a listed miss. start_ic bounds the ring's start to 1 us from
-  any state.
+- A runaway die near 4.5 MHz at every code can end the search at 0000
+  with ERR low (Failures and fixes, 43); the controller bench keeps it as a
+  listed miss.
 - The stretch rows sndr_60 and sndr_40k are not met (The real-number
   model).
-- RST_N must be released by a register on CLK (The logic and its flow).
 - Both halves aliased in their mixers agree with each other, so ERR stays
   low; the alias rule (f_REF >= 13 MHz at ss_cold, beat <= 3.5 MHz) is what
   prevents it.
