@@ -53,10 +53,12 @@ CWQ mq 0 2f
 
 X1 mq clkl fd vdd 0 fdc
 
-* FD drives the level shifter
+* FD drives the level shifter, and that one logic input and its wire
 CWFDL fd 0 2f
 XL fd fdo vdd vddd 0 lvl_up
 CWFD fdo 0 10f
+XGP fdg fdo vddd vddd sg13_lv_pmos w=0.5u l=0.13u
+XGN fdg fdo 0    0    sg13_lv_nmos w=0.3u l=0.13u
 
 .ic v(xm.sa1)={dnew*vdd} v(xm.sa2)={dnew*vdd} v(xm.sa3)={dold*vdd}
 + v(x1.s)={dold*vdd} v(x1.sb)={dnew*vdd} v(x1.am1)={dold*vdd} v(x1.as1)={dnew*vdd}
@@ -113,6 +115,13 @@ let k = 0
 let v1 = 0
 let v2 = 0
 let lev = 0
+let ch = 0.5*rail
+let ck1 = 0
+let ck2 = 0
+let fd1 = 0
+let fd2 = 0
+let fd_found = 1
+let fd_worst = 0
 let mv = vector(7)
 let cv = vector(7)
 let mv[0] = supply
@@ -132,11 +141,13 @@ let cv[6] = 100n
 * each IN direction: run 0 a clean early sample; runs 1 to 40 the mixer's
 * clock edge bisected so that IN lands on the balance; runs 41 to 50 the
 * shortest clock high phase after which flip-flop A takes the clean sample
-* with a clock-to-Q at most 10 % over that of run 0, which sets its setup
+* with a clock-to-Q at most 10 % over that of run 0, which sets its setup.
+* Run 0 goes on to the second falling clock edge, after which flip-flop C
+* ends the FD pulse that A started, for fd_launch.
 foreach dn 1 0
   alterparam dnew = $dn
   reset
-  save v(clkl) v(mq) v(x1.s) v(x1.a) v(x1.xsa.oa) v(x1.xsa.ob)
+  save v(clkl) v(mq) v(x1.s) v(x1.a) v(x1.xsa.oa) v(x1.xsa.ob) v(clk) v(fdo)
   delete all
   let dnew = $dn
   let dold = 1 - dnew
@@ -167,7 +178,7 @@ foreach dn 1 0
     let mv[2] = mid
     alter @vmc[pulse] = mv
     if it eq 0
-      tran 0.1n 100n 0 0.5n
+      tran 0.1n 200n 0 0.5n
       meas tran t_edge when v(clkl)=vh rise=1 > /dev/null
       meas tran t_fall when v(clkl)=vh fall=1 > /dev/null
       meas tran t_in when v(mq)=vh cross=1 > /dev/null
@@ -179,6 +190,51 @@ foreach dn 1 0
       let hi = te + 8n - dmix
       let v1 = te + thigh + 5n
       set tend = "$&v1"
+
+      * fd_launch: the 1.2 V clock's falling edges to FD at the logic input,
+      * rising after the first and falling after the second; a missing FD
+      * edge counts to the end of the run
+      let n = length(time)
+      let idx = vector(n)
+      let cl = v(clk)
+      let fo = v(fdo)
+      let cr = (cl lt ch) and (time gt te)
+      let k = n - vecmax(cr*(n - idx))
+      if (k gt 0) and (k lt n)
+        let ck1 = time[k-1] + (time[k] - time[k-1])*(ch - cl[k-1])/(cl[k] - cl[k-1])
+      else
+        let fd_found = 0
+      end
+      let cr = (cl lt ch) and (time gt (ck1 + 60n))
+      let k = n - vecmax(cr*(n - idx))
+      if (k gt 0) and (k lt n)
+        let ck2 = time[k-1] + (time[k] - time[k-1])*(ch - cl[k-1])/(cl[k] - cl[k-1])
+      else
+        let fd_found = 0
+      end
+      let cr = (fo gt 0.6) and (time gt ck1)
+      let k = n - vecmax(cr*(n - idx))
+      let fd1 = time[n-1]
+      if (k gt 0) and (k lt n)
+        let fd1 = time[k-1] + (time[k] - time[k-1])*(0.6 - fo[k-1])/(fo[k] - fo[k-1])
+      end
+      let cr = (fo lt 0.6) and (time gt ck2)
+      let k = n - vecmax(cr*(n - idx))
+      let fd2 = time[n-1]
+      if (k gt 0) and (k lt n)
+        let fd2 = time[k-1] + (time[k] - time[k-1])*(0.6 - fo[k-1])/(fo[k] - fo[k-1])
+      end
+      let fd1 = fd1 - ck1
+      let fd2 = fd2 - ck2
+      if fd1 gt fd_worst
+        let fd_worst = fd1
+      end
+      if fd2 gt fd_worst
+        let fd_worst = fd2
+      end
+      let v1 = fd1*1e9
+      let v2 = fd2*1e9
+      echo "IN from $&dold to $&dnew: FD at the logic input rises $&v1 ns after the first falling clock edge, falls $&v2 ns after the second"
     else
       tran 0.1n $tend 0 0.5n
     end
@@ -292,6 +348,13 @@ foreach dn 1 0
     let worst_res = res_max
     let worst_time = thigh - tsu
   end
+end
+
+if fd_found
+  let fd_launch_ns = fd_worst*1e9
+  echo "fd_launch_ns = $&fd_launch_ns"
+else
+  echo "fd_launch: a falling clock edge is missing, no figure"
 end
 
 if fails eq 0
