@@ -9,6 +9,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import spicerun  # noqa: E402
+import trim  # noqa: E402
 
 T_CLK, T_EDGE0, T_RELEASE = 100e-9, 50e-9, 230e-9
 SETTLE, COUNTED = 3, 32
@@ -65,13 +66,7 @@ def search_cycles():
     """Clock edges from reset release to DONE as rtl/cal_ctrl.sv's
     parameters set them: the synchroniser, the first step's WAKE wait, the
     other three steps' SETTLE, each step's WINDOW and its decision."""
-    text = (spicerun.ROOT / "rtl/cal_ctrl.sv").read_text()
-    value = {}
-    for name in ("WAKE", "SETTLE", "WINDOW"):
-        found = re.search(rf"localparam logic \[\d+:0\] {name}\s*=\s*\d+'d(\d+)\s*;", text)
-        if not found:
-            raise spicerun.SimError(f"rtl/cal_ctrl.sv has no localparam {name}")
-        value[name] = int(found.group(1))
+    value = {name: int(trim.controller_parameter(name)) for name in ("WAKE", "SETTLE", "WINDOW")}
     return SYNC + value["WAKE"] + value["WINDOW"] + 1 + 3 * (value["SETTLE"] + value["WINDOW"] + 1)
 
 

@@ -6,16 +6,19 @@ import numpy as np
 import spicerun
 
 
+def controller_parameter(name):
+    """A localparam of rtl/cal_ctrl.sv: a real, or a sized decimal."""
+    text = (spicerun.ROOT / "rtl/cal_ctrl.sv").read_text()
+    found = re.search(rf"localparam (?:real|logic \[\d+:0\]) {name}\s*=\s*(?:\d+'d)?([0-9.]+)\s*;", text)
+    if not found:
+        raise spicerun.SimError(f"rtl/cal_ctrl.sv has no localparam {name} with a plain value")
+    return float(found.group(1))
+
+
 def controller_threshold():
     """THRESHOLD of rtl/cal_ctrl.sv, from its measured trim step: a count
     above it clears the trial bit."""
-    text = (spicerun.ROOT / "rtl/cal_ctrl.sv").read_text()
-    value = {}
-    for name in ("STEP_MHZ", "CENTRE_MHZ", "COUNTS_PER_MHZ"):
-        found = re.search(rf"localparam real {name}\s*=\s*([0-9.]+)\s*;", text)
-        if not found:
-            raise spicerun.SimError(f"rtl/cal_ctrl.sv has no localparam real {name}")
-        value[name] = float(found.group(1))
+    value = {name: controller_parameter(name) for name in ("STEP_MHZ", "CENTRE_MHZ", "COUNTS_PER_MHZ")}
     return int(value["COUNTS_PER_MHZ"] * (value["CENTRE_MHZ"] + value["STEP_MHZ"] / 2))
 
 
