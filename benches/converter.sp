@@ -38,8 +38,8 @@ XDEN ens    en    vddd 0 drv12
 * after power-up: no .ic.
 
 * XSPICE cuts trtol to 1, which triples the time points. Steps are capped
-* at 0.5 ns: a 0 mV step deck at tt took 52k Newton iterations so, 71k at
-* 0.25 ns and 55k at 1 ns, where a quarter of the points were rejected.
+* at 0.25 ns: longer ones cost 10 to 15 Newton iterations a point and end
+* some decks on 'timestep too small'; capped, a point takes about 5.
 .options method=gear reltol=1e-3 rshunt=1e9 xtrtol=4 klu
 .csparam rail={vddd}
 .csparam tstop={tend}
@@ -50,7 +50,7 @@ save clk done err cal en trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore
 
 * The deck ends two clocks after the search's last decision (tend, set by
 * the bench); the held code's beat and power come from the 0 mV step.
-tran 1n $&tstop 0 0.5n
+tran 1n $&tstop 0 0.25n
 rusage all
 linearize clk done err cal en trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn
 wrdata converter.txt clk done err cal en trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn

@@ -34,12 +34,12 @@ XCORE vinp vinn vcm clk cal en trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 vdd vddd 
 .ic v(xcore.xvn.xr.a0)={vdd} v(xcore.xvn.xr.b0)=0
 .ic v(xcore.xvr.xr.a0)={vdd} v(xcore.xvr.xr.b0)=0
 
-* steps capped at 0.5 ns and klu, as in the calibration deck
+* steps capped at 0.25 ns and klu, as in the calibration deck
 .options method=gear reltol=1e-3 rshunt=1e9 klu
 
 .control
 save clk fd0 fd1 fd2 fd3 xcore.qip xcore.qqp xcore.qin xcore.qqn i(vdd) i(vinp) i(vinn) i(vcms) vdd vinps vinns vcms
-tran 1n 3.56u 0 0.5n
+tran 1n 3.56u 0 0.25n
 rusage all
 
 * power over the counted cycles, 1.2 V logic excluded

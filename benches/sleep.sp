@@ -3,11 +3,12 @@ sleep: gonbeat_core put to sleep with EN and woken again
 .include analog/fdc.sp
 .include benches/drivers.sp
 .param vcm=0.30
-* running, asleep from toff, awake again from ton
-.param toff=0.15u ton=2.45u tstop=4.25u
+* asleep from the operating point, the state that a long sleep leaks
+* into; awake from ton, asleep again from toff to tstop
+.param ton=0.1u toff=1.9u tstop=4.2u
 .csparam rail={vddd}
 .csparam supply={vdd}
-.csparam ton={ton}
+.csparam toff={toff}
 .csparam tstop={tstop}
 
 * supplies and sources through the sensor front end's 1 kohm
@@ -24,14 +25,14 @@ RINN vinns vinn 1k
 VCLK clks  0 pulse(0 {vddd} 49n 1n 1n 49n 100n)
 XDCK clks  clk vddd 0 drv12
 
-* code 1000 and CAL low as the logic holds them after DONE; EN low from
-* toff to ton
+* code 1000 and CAL low as the logic holds them after DONE; EN high from
+* ton to toff
 VT3 trim3s 0 {vddd}
 VT2 trim2s 0 0
 VT1 trim1s 0 0
 VT0 trim0s 0 0
 VCA cals   0 0
-VEN ens    0 pwl(0 {vddd} {toff} {vddd} {toff+1n} 0 {ton} 0 {ton+1n} {vddd})
+VEN ens    0 pwl(0 0 {ton} 0 {ton+1n} {vddd} {toff} {vddd} {toff+1n} 0)
 XDT3 trim3s trim3 vddd 0 drv12
 XDT2 trim2s trim2 vddd 0 drv12
 XDT1 trim1s trim1 vddd 0 drv12
@@ -40,10 +41,6 @@ XDCA cals   cal   vddd 0 drv12
 XDEN ens    en    vddd 0 drv12
 
 XCORE vinp vinn vcm clk cal en trim0 trim1 trim2 trim3 fd0 fd1 fd2 fd3 vdd vddd 0 gonbeat_core
-
-.ic v(xcore.xvp.xr.a0)={vdd} v(xcore.xvp.xr.b0)=0
-.ic v(xcore.xvn.xr.a0)={vdd} v(xcore.xvn.xr.b0)=0
-.ic v(xcore.xvr.xr.a0)={vdd} v(xcore.xvr.xr.b0)=0
 
 * rshunt left out: 1 nS on every node adds some 0.3 uA to the core's supply
 * current, more than the core draws asleep
@@ -57,10 +54,10 @@ let eh = 0.5*rail
 let blo = 0.2*supply
 let bhi = 0.8*supply
 let t_en = 0
-let w2a = ton - 0.75u
-let w2b = ton - 0.05u
-let w1a = ton - 1.45u
-let w1b = ton - 0.75u
+let w2a = tstop - 0.75u
+let w2b = tstop - 0.05u
+let w1a = tstop - 1.45u
+let w1b = tstop - 0.75u
 let idd1 = 0
 let idd2 = 0
 let ipin = 0
@@ -79,11 +76,11 @@ let per = 0
 let tol = 0
 let going = 0
 
-save en i(vdd) i(vinp) i(vinn) i(vcms) xcore.qip xcore.qqp xcore.qin xcore.qqn xcore.xvr.xr.a0
+save en i(vdd) i(vinp) i(vinn) i(vcms) xcore.qip xcore.qqp xcore.qin xcore.qqn xcore.r0
 tran 1n $&tstop 0 0.25n
 rusage all
 
-* sleep current over the last 0.7 us before EN rises and the 0.7 us before
+* sleep current over the last 0.7 us of the run and the 0.7 us before
 * that, whole clock periods
 meas tran t_rise when v(en)=eh rise=1 > /dev/null
 let t_en = t_rise
@@ -107,21 +104,21 @@ if abs(a_vcm) gt ipin
 end
 let a_pk = abs(i(vinp)) + abs(i(vinn)) + abs(i(vcms))
 meas tran p_pk max a_pk from=$&w2a to=$&w2b > /dev/null
-meas tran r_max max v(xcore.xvr.xr.a0) from=$&w1a to=$&w2b > /dev/null
-meas tran r_min min v(xcore.xvr.xr.a0) from=$&w1a to=$&w2b > /dev/null
+meas tran r_max max v(xcore.r0) from=$&w1a to=$&w2b > /dev/null
+meas tran r_min min v(xcore.r0) from=$&w1a to=$&w2b > /dev/null
 let x = p_pk*1e9
 echo "pin current peaks in the window: $&x nA at most, summed over the three"
 let x = (r_max - r_min)*1e3
-echo "replica node A0 moves $&x mV over both windows"
+echo "replica tap R0 moves $&x mV over both windows"
 
 * a mixer output settles at the first edge from which each edge follows the last one of its direction by the beat period within 20 %
 * That period is the mean of the last two such intervals. An output with
 * fewer than four edges in its train has not settled, and the run length
 * counts.
 linearize xcore.qip xcore.qqp xcore.qin xcore.qqn
-let n = length(time)
 let dt = time[1] - time[0]
 let k0 = floor(t_en/dt)
+let n = floor(toff/dt)
 foreach name qip qqp qin qqn
   let p = v(xcore.$name)
   let m = 0

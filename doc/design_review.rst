@@ -265,9 +265,10 @@ Review of the release
        circuit faults reran the model bench at every corner
      - serious
      - both circuit faults caught by the ring's K row on vco_inl; the
-       calibration deck ends at DONE and keeps the normal priority while
-       every command bench's runs yield (nice); beat0 and power from the
-       0 mV step; the step cap 0.5 ns
+       calibration deck ends a clock after the search's last decision and
+       keeps the normal priority while every other command bench's runs
+       yield (nice); beat0 and power from the 0 mV step; the
+       configurations run side by side
      - README run-time table from the final CI run; CI's time
    * - V5
      - two hand-run block decks ran in no target and recorded nothing

@@ -471,9 +471,11 @@ the drawn vco before its sleep switch (session runs):
 | 0.5 ns | 9551 (867) | 52096 | 2.0178 MHz |
 | 1 ns | 8333 (1989) | 54801 | not read |
 
-Both decks counted the same 50 FD ones; the 0.5 ns cap moves the beat by
-0.016 MHz (0.06 % of f_VCO) and saves a quarter of the iterations, so the
-converter's decks now cap their steps at 0.5 ns.
+The 0.5 ns cap saved a quarter of the iterations there, but in the
+converter run at tt that followed (session run, drawn vco with its sleep
+switch) the -100 and -200 mV steps stopped on 'timestep too small' at
+nodes vinn and xdck.m after 13 iterations a point, and ran again with the
+bench's tighter options. The decks keep the 0.25 ns cap.
 
 Profile of the first cut at tt (0.6 us, one thread): 31 % of the time points
 rejected, 7 to 10 Newton iterations a point, 88 % of the time in device
