@@ -2,7 +2,7 @@ SIGNOFF ?= signoff
 PYTHON_EXE ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all test pytest converter converter-lowrail crossed ctrl flow model model-case layout reduced plots clean
+.PHONY: all test pytest converter converter-lowrail crossed resolution ctrl flow model model-case layout reduced plots clean
 
 all: test
 
@@ -50,6 +50,11 @@ converter-lowrail: reduced
 # each block's shortest bench at the crossed corners, outside CI
 crossed: reduced
 	$(SIGNOFF) sim benches/crossed/crossed.toml vco_start beat_mc mixer_res fdc_res --out build/crossed
+
+# the mixer's and the FDC's resolution and FD's launch delay, 5 mismatch
+# samples a corner, outside CI
+resolution: reduced
+	$(SIGNOFF) sim benches/resolution/resolution.toml mixer_res fdc_res --out build/resolution
 
 ctrl:
 	bash benches/ctrl_rtl/run.sh

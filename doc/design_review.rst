@@ -258,17 +258,20 @@ Review of the release
      - moderate
      - measured on transistors from the 1.2 V CLK's falling edge at
        clk_buf to FD at lvl_up's output, loaded by a logic input
-     - own row fd_launch (fdc_res, 5 samples a corner)
+     - own row fd_launch (fdc_res, 5 samples a corner), run outside CI by
+       make resolution and listed in signoff/pending with its figures
    * - V4
      - CI took 121.5 minutes on one machine: up to 25 ngspice runs on 8
        cores stretched the serial calibration decks, and both planted
        circuit faults reran the model bench at every corner
      - serious
-     - both circuit faults caught by the ring's K row on vco_inl; the
+     - both circuit faults caught by a row on the ring's K in the vco's
+       own configuration (vco_k, a one-deck bench); the
        calibration deck ends a clock after the search's last decision and
        keeps the normal priority while every other command bench's runs
        yield (nice); beat0 and power from the 0 mV step; the
-       configurations run side by side
+       configurations run side by side; the resolution benches (some 90
+       CPU-minutes on CI's machine) run outside CI by make resolution
      - README run-time table from the final CI run; CI's time
    * - V5
      - two hand-run block decks ran in no target and recorded nothing
