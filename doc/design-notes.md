@@ -707,6 +707,31 @@ VDD); EN then rises through a 1.2 V driver. Session runs with five
 mismatch samples a corner: 0.032 to 0.047 us at tt, 0.065 to 0.088 us at
 ss_cold, 0.020 to 0.027 us at ff_hot, about a CPU-minute a run.
 
+The core's sleep deck (benches/sleep.sp) starts asleep from its operating
+point with EN low, wakes at 0.1 us (wake_us from that state), runs 1.8 us
+and sleeps again for 2.3 us, with the 10 MHz clock running all along. The
+VDD current is averaged over the last 0.7 us and the 0.7 us before; it
+still falls as about 1/t, because the rings go on charging each floating
+VTUNE (about 1 pF a vco) after EN falls. Session runs, extracted vco:
+
+| corner | sleep_vdd_na (window before) | sleep_pin_na | wake_us |
+|---|---|---|---|
+| tt | 63.3 (82.1) | 0.0002 | 0.081 |
+| ff_hot | 291 (346) | 0.0010 | 0.168 |
+
+An earlier form of the deck (running first, then asleep, then woken,
+schematic vco) gave 19.0 nA and 0.330 us at ss_cold. The pins show spikes
+of 15 to 20 nA for some 0.2 ns at clock edges, which average out to under
+2 pA; the row takes the window's average, the leakage. rshunt is left out
+of this deck: its 1 nS on every node would add some 0.3 uA.
+
+The ring's K has its own row in the vco's configuration (benches/vco_k.sp:
+the input stepped from 0.20 to 0.40 V through 1 kohm at code 1000), 7 to
+10 MHz/V; session runs gave 8.41, 7.69 and 8.95 MHz/V at tt, ss_cold and
+ff_hot. Both planted circuit faults are aimed at it: the ring PMOS at the
+NMOS size gave 10.23 and 11.31 MHz/V at tt and ff_hot, R1's fixed segment
+1.5 times too long 5.80 and 6.20 MHz/V (session runs on copies).
+
 ## Failures and fixes
 
 1. **Tap inverter could not take the ring's swing.** Symptom: the tap never
