@@ -341,7 +341,7 @@ def noise_deck(cells, vdd, vtune):
     control += [f"noise v(r_rff) vr_rff {grid}", "setplot previous", "wrdata svr_rff.txt onoise_spectrum"]
 
     body += [f"VIN vin 0 dc {VCM} ac 1", f"VTV h_tune 0 dc {vtune:.6g}", "LT h_tune vtn 1e12",
-             "IZ 0 vtn dc 0 ac 0", "XT vin 0 0 0 hi 0 vtn vdd 0 tune_net"]
+             "IZ 0 vtn dc 0 ac 0", "XT vin 0 0 0 hi 0 hi vtn vdd 0 tune_net"]
     control = (["op", "let ring_current = -i(vtv)", "wrdata op.txt ring_current"] + control
                + [f"noise v(vtn) vin {grid}", "setplot previous", "wrdata svin.txt inoise_spectrum onoise_spectrum",
                   "alter @vin[acmag] = 0", "alter @iz[acmag] = 1", f"ac {grid}",
