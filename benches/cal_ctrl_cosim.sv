@@ -6,8 +6,6 @@ module cal_ctrl_cosim (
   input  logic [6:0] din,
   output logic [7:0] dout
 );
-  integer     file;
-  logic       written = 1'b0;
   logic [3:0] fd_out;
 
   gonbeat_dig u_dig (
@@ -22,15 +20,4 @@ module cal_ctrl_cosim (
     .err   (dout[0]),
     .dout  (fd_out)
   );
-
-  // the code at DONE's first rise, for the bench to start its held-code
-  // decks early
-  always @(posedge dout[1]) begin
-    if (!written) begin
-      written = 1'b1;
-      file = $fopen("done.txt", "w");
-      $fdisplay(file, "%0d", dout[7:4]);
-      $fclose(file);
-    end
-  end
 endmodule
