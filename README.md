@@ -32,55 +32,31 @@ with VINP - VINN.
 
 Worst figure of each row over its corners and mismatch samples, from this
 session's CI run (`bash .ci/run` with an empty HOME on a clean clone of
-commit cceef67, 2026-12-20 from 22:45, 69 minutes; exit 0, SIGNOFF PASS
-for gonbeat and for the drawn vco). The figures are the run's
-own values and its bench logs. Transistor figures are on the extracted vco
-(the drawn cell, Magic's C-only extraction with its fingers merged) and the
-schematics of the other blocks, which are not drawn; model figures come
-from the real-number model, on parameters that the model bench measured on
-those transistors at the same corner.
+commit e71cfc0, 2026-12-21 from 06:40; CIRUN). Transistor figures are on the
+extracted vco (the drawn cell, Magic's C-only extraction with its fingers
+merged) and the schematics of the other blocks, which are not drawn; model
+figures come from the real-number model, on parameters that the model
+bench measured on those transistors at the same corner.
 
-| row | limit | tt | ss_cold | ff_hot | from | state |
-|---|---|---|---|---|---|---|
-| sndr | >= 54 dB | 59.33 | 59.72 | 56.62 | model | met |
-| sndr_60 (stretch) | >= 60 dB | 59.33 | 59.72 | 56.62 | model | not met |
-| sndr_40k (stretch) | >= 54 dB over 40 kHz | 53.32 | 53.50 | 53.28 | model | not met |
-| cal_cycles | <= 100 cycles | 80 | 80 | 80 | transistors | met |
-| beat0_p, beat0_n | 1.5 to 2.5 MHz | 2.136 / 2.136 | 2.113 / 2.113 | 1.899 / 1.899 | transistors | met |
-| counts_rise (least step) | >= 1 count | 10 | 9 | 11 | transistors | met |
-| beat_low (10 samples) | >= 0.5 MHz | 0.926 | 1.036 | 0.797 | transistors | met |
-| beat_high (10 samples) | <= 3.5 MHz | 3.104 | 3.031 | 3.145 | transistors | met |
-| inl | <= 0.1 % | 0.0144 | 0.0019 | 0.0247 | transistors | met |
-| power | <= 50 uW | 45.5 | - | - | transistors | met (tt only) |
-| kvco_model | <= 5 % | 0.012 | 0.512 | 0.086 | model against transistors | met |
-| start_ic | <= 1 us | 0.101 | 0.239 | 0.064 | transistors | met |
-| start_ramp | <= 1 us | 0.119 | 0.239 | 0.084 | transistors | met |
-| ctrl_rtl | 0 failures | 0 of 89 cases (one listed miss) | - | - | RTL around the model | met |
-| ctrl_reset | 0 unknowns | 0 | - | - | RTL | met |
-| flow_violations | 0 | 0 | - | - | OpenROAD flow | met |
-| slack_slow, slack_fast | >= 0 ns | 0.351 (slow), 0.121 (fast) | - | - | OpenROAD flow, 5 % derate | met |
-| own: cal_err | 0 | 0 | 0 | 0 | transistors | met |
-| own: fdc_margin (10 samples) | >= 0 ns | 21.6 | 39.9 | 28.8 | transistors | met |
-| own: drift_beat_low / high (10 samples) | 0.5 to 3.5 MHz | - | - | 0.581 / 3.028 | transistors | met |
-| own: inl_lowrail | <= 0.1 % | - | 0.0338 | - | transistors | met |
-| own: repeat | <= 2 ppm | 0.19 | 0.10 | 0.38 | transistors | met |
-| own: snr_pn (estimate from .noise) | >= 57 dB | 58.6 | 60.0 | 57.5 | transistors (ring_noise in the model bench) | met |
-| own: ring_fom (stretch, estimate) | >= 160.5 dB | - | - | 163.0 | transistors | met |
-| own: mixer_margin (5 samples) | >= 0 ns | 34.7 | 15.2 | 23.6 | transistors | met |
-| own: fdc_res_margin (5 samples) | >= 0 ns | 39.2 | 27.4 | 43.6 | transistors | met |
-| vco.toml: beat_code1000 | 1.6 to 2.4 MHz | 1.851 | 1.831 | 1.747 | extracted vco | met |
+| row | limit | tt | ss_cold | ff_hot | from |
+|---|---|---|---|---|---|
+TABLE
 
-Counts over 32 clocks at -200, -100, 0, +100, +200 mV (same run): the
-converter on transistors -22 -10 0 10 22 at tt (code 1001), -19 -10 0 10 19
-at ss_cold (code 1011), -23 -11 0 11 23 at ff_hot (code 1001); the model
--22 -11 -1 11 22, -21 -10 0 9 21 and -23 -11 0 12 22 at the same codes.
-Untrimmed P-N ring offset (beat_mc, same run): -0.061 to +0.082 MHz at tt,
--0.037 to +0.057 at ss_cold, -0.096 to +0.101 at ff_hot. K of one main ring
-at the calibrated code: 8.44 / 7.78 / 8.98 MHz/V. The drawn vco
-(signoff/vco.toml, same run): DRC clean, LVS match, 20,187 um2, 1101 fF of
-wiring. The planted faults (same run): ring_pmos_at_nmos_size and
-r1_fixed_segment_long caught by snr_pn, decision_compare_off_by_one by
-ctrl_rtl, the vco layout fault by LVS. dsp's tests: 54 passed.
+Every row of the table is met except the two stretch rows. Counts over 32
+clocks at -200, -100, 0, +100, +200 mV (same run, code 1010 at every
+corner): -22 -11 0 11 22 at tt, -19 -10 0 10 19 at ss_cold, -23 -10 0 10 23
+at ff_hot. Untrimmed P-N ring offset (beat_mc, same run): OFFSETS. The drawn
+vco (signoff/vco.toml, same run): SIGNOFF PASS, DRC clean, LVS match,
+21,026 um2; its K row (vco_k) 8.41 / 7.69 / 8.95 MHz/V; the planted
+circuit faults ring_pmos_at_nmos_size and r1_fixed_segment_long and the
+layout fault caught. The logic fault decision_compare_off_by_one: FAULTLINE.
+dsp's tests: 54 passed.
+
+Not in CI: the resolution rows mixer_margin, fdc_res_margin and fd_launch
+run by `make resolution` and stand in signoff/pending with their last
+figures (fdc_res_margin at least 25.4 ns, fd_launch at most 12.3 ns at
+ss_cold in session runs; mixer_margin last run on the vco before its sleep
+switch).
 
 ## Set-up and the two commands
 
@@ -99,8 +75,12 @@ signoff/pending, which .ci/run prints before and after the run.
     make converter        # the whole converter at the typical corner, prints its figures
 
 `make test` runs dsp's tests (pytest, which prints how many passed and
-failed) and then `signoff run` on every configuration in signoff/; either
-failing fails it. Other targets run what CI does not: `make model` (the
+failed) and then `signoff run` on every configuration in signoff/, side by
+side; either failing fails it. .ci/run also prints the CPU time of every
+ngspice run, sampled from /proc every 5 s while `make test` runs
+(.ci/cputime.py). Other targets run what CI does not: `make resolution`
+(the mixer's and the FDC's resolution benches and FD's launch delay, 5
+mismatch samples a corner, benches/resolution/resolution.toml), `make model` (the
 model bench at tt), `make flow` (gonbeat_dig through the OpenROAD flow into
 build/flow), `make converter-lowrail` (the converter at ss_cold with the 1.2
 V rail at 1.08 V), `make crossed` (each block's shortest bench at the
@@ -110,35 +90,26 @@ model's tt parameters for the controller bench, tests/cases/model_tt.txt).
 
 ## Bench run times
 
-CPU minutes a corner, one ngspice thread a run, on the extracted vco,
-measured in this project's session runs of 2026-12-20 with `time` around
-`signoff sim` (user time; the machine was shared with other runs, which
-stretches CPU time by up to about 1.5x). A later machine may have fewer
-cores: CI's wall time is about the sum of this table over the corners and
-samples, divided by the cores, and no less than the converter's calibration
-deck at its slowest corner.
+CPU minutes of every ngspice run in the CI run named above, as .ci/run
+prints them (.ci/cputime.py samples each run's CPU time from /proc every
+5 s, so a run loses up to 5 s at its end). This machine runs a converter
+Newton iteration in about 14 ms (4600 equations), twice the 7 ms that the
+CI budget of the plan was set on, so every figure here is about twice
+that of the earlier tables.
 
-| bench | tt | ss_cold | ff_hot | runs a CI run | note |
-|---|---|---|---|---|---|
-| converter | 60.5 | 46.7 | 73.3 | 3 | one calibration deck (9.6 us, about 20 CPU-minutes at tt) and five 3.56 us DC steps that start at DONE; tt and ff_hot timed before the tune network's last change; ss_cold took 20 minutes of wall time |
-| beat_mc, one sample | 1.7 | 1.5 | 3.4 | 30 | ff_hot also runs the search at 0.70 V and 0 C |
-| vco_inl | 3.1 | 5.9 | 4.7 | 3 | ss_cold runs the 1.08 V rail case too |
-| vco_start | 2.0 | 1.3 | 4.1 | 3 | quasi-static supply rise |
-| model | 12.4 | 12.3 | 17.3 | 3, and 6 for its two planted circuit faults | ring_noise's 56 decks (about 10 CPU-minutes), the search and sweep of one ring, a model run in Icarus of 1 to 1.5 CPU-minutes; timed with a second model run (no noise) since dropped |
-| mixer_res, one sample | 1.1 | 1.1 | 1.0 | 15 | tt and ff_hot timed on the schematic vco |
-| fdc_res, one sample | 1.7 | 2.1 | 1.6 | 15 | |
-| ctrl_rtl | under 0.1 | - | - | 2 | RTL around the model, no corners; once more for the logic fault |
-| ctrl_flow | 1.5 | - | - | 1 | the OpenROAD flow, no corners |
-| dsp's tests (pytest) | under 0.1 | - | - | 1 | 53 tests |
-| signoff/vco.toml, row vco_beat | 1.5 | 1.1 | 2.2 | 1 | plus DRC, LVS, extraction and the layout fault, about 2 minutes |
-| crossed corners (`make crossed`) | 41 in all | | | not in CI | six corners: vco_start, beat_mc, mixer_res, fdc_res |
+CPUTABLE
 
-This session's final CI run (commit cceef67) took 69 minutes of wall time
-on 8 cores (509 CPU-minutes of user time), over the project's budget of 60
-minutes and far from its aim of 30: the benches 52 minutes, the planted faults 15 minutes after them. The
-model bench with its two planted circuit faults costs some 130
-CPU-minutes; the three converter runs load the machine to two or three
-times its cores while they run together.
+The whole of .ci/run took WALL minutes of wall time on 8 cores, over the
+project's budget of 60 and far from its aim of 30, though under CI's limit
+of 120. The three calibration decks, which keep the normal priority while
+every other command bench's runs yield, ran at CALSHARE of a core each;
+they end 92 clocks after reset and take 41 to 51 CPU-minutes, so the
+converter alone (one calibration deck, then five DC steps of some 15
+CPU-minutes each, a corner) sets a floor near 70 minutes. The budget is not
+met on this machine: the locked rows' benches alone (the converter, beat_mc,
+the model, vco_inl, vco_start) take some 700 CPU-minutes here. The
+resolution benches (some 90 CPU-minutes) run outside CI (`make
+resolution`).
 
 ## Files
 

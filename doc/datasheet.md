@@ -76,32 +76,37 @@ corner's value; crossed corners (ss hot, ff cold and the others) are run by
 ## Results
 
 From the CI run named in the README (`bash .ci/run` on a clean clone of
-commit cceef67). "Transistors" means the extracted vco (the drawn cell)
+commit e71cfc0), except where a row names a session run. "Transistors" means the extracted vco (the drawn cell)
 with the schematics of the blocks not drawn; "model" the real-number model
 on parameters measured on those transistors at the same corner; each
 figure is the worst over its corner's mismatch samples where it has them.
 
 | quantity | condition | tt | ss_cold | ff_hot | from |
 |---|---|---|---|---|---|
-| SNDR, 20 kHz band | 4.96 kHz, -20 dBV differential | 59.3 dB | 59.7 dB | 56.6 dB | model (limit 54 dB) |
-| SNDR, 40 kHz band | same | 53.3 dB | 53.5 dB | 53.3 dB | model (stretch 54 dB, not met) |
-| in-band SNR from ring noise | both rings, 76 Hz to 20 kHz | 58.6 dB | 60.0 dB | 57.5 dB | transistors, estimate from .noise |
+| SNDR, 20 kHz band | 4.96 kHz, -20 dBV differential | 58.4 dB | 59.8 dB | 57.5 dB | model (limit 54 dB) |
+| SNDR, 40 kHz band | same | 53.4 dB | 53.6 dB | 53.4 dB | model (stretch 54 dB, not met) |
+| in-band SNR from ring noise | both rings, 76 Hz to 20 kHz | 58.6 dB | 60.0 dB | 57.4 dB | transistors, estimate from .noise |
 | K of one main ring | calibrated code | 8.44 MHz/V | 7.78 MHz/V | 8.98 MHz/V | transistors |
-| model K against transistors | differential | 0.01 % | 0.51 % | 0.09 % | model (limit 5 %) |
+| model K against transistors | differential | 0.01 % | 0.05 % | 0.54 % | model (limit 5 %) |
 | differential INL | +/-200 mV, calibrated code | 0.014 % | 0.002 % | 0.025 % | transistors (limit 0.1 %) |
 | f_REF | replica | 22.7 MHz | 13.3 MHz | 36.0 MHz | transistors |
-| beat centre after calibration | 0 mV | 2.136 MHz | 2.113 MHz | 1.899 MHz | transistors (1.5 to 2.5) |
+| beat centre after calibration | 0 mV | 2.140 MHz | 2.018 MHz | 2.128 MHz | transistors (1.5 to 2.5) |
 | beat at the input extremes | 10 samples | 0.93 to 3.10 MHz | 1.04 to 3.03 MHz | 0.80 to 3.15 MHz | transistors (0.5 to 3.5) |
-| counts over 32 clocks | -200, -100, 0, 100, 200 mV | -22 -10 0 10 22 | -19 -10 0 10 19 | -23 -11 0 11 23 | transistors |
-| calibration | clocks from reset to DONE | 80 | 80 | 80 | transistors (limit 100) |
-| trim code found | | 1001 | 1011 | 1001 | transistors |
-| power | VDD and inputs, held code, 0 mV | 45.5 uW | 27.5 uW | 75.1 uW | transistors (limit 50 uW at tt) |
+| counts over 32 clocks | -200, -100, 0, 100, 200 mV | -22 -11 0 11 22 | -19 -10 0 10 19 | -23 -10 0 10 23 | transistors |
+| calibration | clocks from reset to DONE, rings stopped until EN | 92 | 92 | 92 | transistors (limit 100) |
+| trim code found | | 1010 | 1010 | 1010 | transistors |
+| power | VDD and inputs, held code, 0 mV | 45.8 uW | 27.3 uW | 75.4 uW | transistors (limit 50 uW at tt) |
+| sleep current, VDD | rings stopped, 10 MHz clock running | 63.3 nA | | 291 nA | transistors, session runs (budgets 100 nA, 2 uA) |
+| sleep current, pins | largest of VINP, VINN, VCM | 0.0002 nA | | 0.001 nA | transistors, session runs (budget 10 nA) |
+| wake | EN rising to both halves' mixers at their beat | 0.081 us | | 0.168 us | transistors, session runs (budget 1 us) |
+| ring start from sleep | one vco, 5 samples | 0.047 us | 0.088 us | 0.027 us | extracted vco, session runs (budget 1 us) |
 | start-up | from A(i) = B(i); along a VDD ramp | 0.10; 0.12 us | 0.24; 0.24 us | 0.06; 0.08 us | transistors (limit 1 us) |
 | untrimmed P-N offset | code 1000, 10 samples | -0.061 to +0.082 MHz | -0.037 to +0.057 MHz | -0.096 to +0.101 MHz | transistors |
 | FDC edge margin | highest beat, 10 samples | 21.6 ns | 39.9 ns | 28.8 ns | transistors |
-| mixer, FDC resolution margin | 5 samples | 34.7, 39.2 ns | 15.2, 27.4 ns | 23.6, 43.6 ns | transistors |
-| logic | flow violations; slack slow, fast | 0; 0.351, 0.121 ns | | | OpenROAD flow, 5 % derate |
-| vco cell | area; beat at code 1000 | 20,187 um2; 1.851 MHz | 1.831 MHz | 1.747 MHz | extracted vco |
+| mixer, FDC resolution margin | 5 samples | 34.7, 40.3 ns | 15.2, 25.4 ns | 23.6, 44.8 ns | transistors: mixer from the CI run of cceef67, FDC from session runs (`make resolution`, outside CI) |
+| FD launch delay | CLK falling to FD at lvl_up, 5 samples | 3.9 ns | 12.3 ns | 2.4 ns | transistors, session runs (budget 15 ns) |
+| logic | flow violations; slack slow, fast | 0; 0.370, 0.128 ns | | | OpenROAD flow, 5 % derate, session run |
+| vco cell | area; beat at code 1000; K | 21,026 um2; 1.852 MHz; 8.41 MHz/V | 1.831 MHz; 7.69 MHz/V | 1.747 MHz; 8.95 MHz/V | extracted vco |
 
 The power at tt is the specification's figure (50 uW); the corners'
 figures are printed for information. A fast die calibrated at 0.70 V and
