@@ -32,7 +32,7 @@ with VINP - VINN.
 
 Worst figure of each row over its corners and mismatch samples, from this
 session's CI run (`bash .ci/run` with an empty HOME on a clean clone of
-commit e71cfc0, 2026-12-21 from 06:40; the run was still in its last benches when this table was written, so rows marked - had not printed yet). Transistor figures are on the
+commit e71cfc0, 2026-12-21 from 06:40; every bench had printed when this table was written, and the run was in its planted faults). Transistor figures are on the
 extracted vco (the drawn cell, Magic's C-only extraction with its fingers
 merged) and the schematics of the other blocks, which are not drawn; model
 figures come from the real-number model, on parameters that the model
@@ -67,13 +67,13 @@ bench measured on those transistors at the same corner.
 | own: snr_pn (estimate from .noise) | >= 57 dB | 58.6 | 60.0 | 57.4 | transistors (ring_noise in the model bench) |
 | own: ring_fom (stretch, estimate) | >= 160.5 dB | - | - | 163.0 | transistors |
 | own: start_sleep (5 samples) | <= 1 us | 0.047 | 0.088 | 0.027 | extracted vco |
-| own: sleep_vdd, sleep_vdd_hot | <= 100 nA; <= 2000 nA at ff_hot | - | - | - | transistors |
-| own: sleep_pin | <= 10 nA | - | - | - | transistors |
-| own: wake | <= 1 us | - | - | - | transistors |
+| own: sleep_vdd, sleep_vdd_hot | <= 100 nA; <= 2000 nA at ff_hot | 63.3 | 19.3 | 291.2 | transistors |
+| own: sleep_pin | <= 10 nA | 0.0002 | 0.0015 | 0.0010 | transistors |
+| own: wake | <= 1 us | 0.081 | 0.485 | 0.168 | transistors |
 | vco.toml: beat_code1000 | 1.6 to 2.4 MHz | 1.852 | 1.831 | 1.747 | extracted vco |
 | vco.toml: kvco_ring | 7 to 10 MHz/V | 8.41 | 7.69 | 8.95 | extracted vco |
 
-Every figure printed is within its row except the two stretch rows. Counts over 32
+Every row is met except the two stretch rows. Counts over 32
 clocks at -200, -100, 0, +100, +200 mV (same run, code 1010 at every
 corner): -22 -11 0 11 22 at tt, -19 -10 0 10 19 at ss_cold, -23 -10 0 10 23
 at ff_hot. Untrimmed P-N ring offset (beat_mc, same run): -0.043 to +0.085 MHz at tt, -0.024 to +0.064 MHz at ss_cold, -0.071 to +0.111 MHz at ff_hot. The drawn
