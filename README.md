@@ -128,42 +128,11 @@ Newton iteration in about 14 ms (4600 equations), twice the 7 ms that the
 CI budget of the plan was set on, so every figure here is about twice
 that of the earlier tables.
 
-CPU| sndr | >= 54 dB | 58.35 | 59.77 | 57.49 | model |
-| sndr_60 (stretch) | >= 60 dB, not met | 58.35 | 59.77 | 57.49 | model |
-| sndr_40k (stretch) | >= 54 dB over 40 kHz, not met | 53.39 | 53.58 | 53.44 | model |
-| cal_cycles | <= 100 cycles | 92 | 92 | 92 | transistors |
-| beat0_p, beat0_n | 1.5 to 2.5 MHz | 2.140 | 2.018 | 2.128 | transistors |
-| counts_rise (least step) | >= 1 count | 11 | 9 | 10 | transistors |
-| beat_low (10 samples) | >= 0.5 MHz | 0.948 | 1.047 | 0.790 | transistors |
-| beat_high (10 samples) | <= 3.5 MHz | 3.047 | 3.014 | 3.138 | transistors |
-| inl | <= 0.1 % | 0.0129 | 0.0021 | 0.0380 | transistors |
-| power | <= 50 uW, tt only | 45.8 | - | - | transistors |
-| kvco_model | <= 5 % | 0.009 | 0.051 | 0.540 | model against transistors |
-| start_ic | <= 1 us | 0.081 | 0.274 | 0.064 | transistors |
-| start_ramp | <= 1 us | 0.097 | 0.274 | 0.084 | transistors |
-| ctrl_rtl | 0 failures | 0 | - | - | RTL around the model, 114 cases, one listed miss |
-| ctrl_reset | 0 unknowns | 0 | - | - | RTL |
-| flow_violations | 0 | 0 | - | - | OpenROAD flow |
-| slack_slow | >= 0 ns | 0.370 | - | - | OpenROAD flow, 5 % derate |
-| slack_fast | >= 0 ns | 0.128 | - | - | OpenROAD flow, 5 % derate |
-| own: cal_err | 0 | 0 | 0 | 0 | transistors |
-| own: fdc_margin (10 samples) | >= 0 ns | 21.8 | 40.1 | 29.0 | transistors |
-| own: drift_beat_low (10 samples) | >= 0.5 MHz | - | - | 0.570 | transistors |
-| own: drift_beat_high (10 samples) | <= 3.5 MHz | - | - | 2.934 | transistors |
-| own: inl_lowrail | <= 0.1 % | - | 0.0336 | - | transistors |
-| own: repeat | <= 2 ppm | 0.0003 | 0.1599 | 1.8129 | transistors |
-| own: snr_pn (estimate from .noise) | >= 57 dB | 58.6 | 60.0 | 57.4 | transistors (ring_noise in the model bench) |
-| own: ring_fom (stretch, estimate) | >= 160.5 dB | - | - | 163.0 | transistors |
-| own: start_sleep (5 samples) | <= 1 us | 0.047 | 0.088 | 0.027 | extracted vco |
-| own: sleep_vdd, sleep_vdd_hot | <= 100 nA; <= 2000 nA at ff_hot | - | - | - | transistors |
-| own: sleep_pin | <= 10 nA | - | - | - | transistors |
-| own: wake | <= 1 us | - | - | - | transistors |
-| vco.toml: beat_code1000 | 1.6 to 2.4 MHz | 1.852 | 1.831 | 1.747 | extracted vco |
-| vco.toml: kvco_ring | 7 to 10 MHz/V | 8.41 | 7.69 | 8.95 | extracted vco |
+The table that .ci/run prints at the end of a run (build/cputime.md) was not in when this was written. From the run's ngspice logs: the calibration decks took 47, 41 and 51 minutes of analysis time at tt, ss_cold and ff_hot (200k, 171k and 219k Newton iterations), each at about 91 % of a core; the five DC steps of a corner about 15 CPU-minutes each.
 
-The whole of .ci/run took more than 100 minutes of wall time on 8 cores, over the
-project's budget of 60 and far from its aim of 30, though under CI's limit
-of 120. The three calibration decks, which keep the normal priority while
+The whole of .ci/run had run for about 110 minutes of wall time on 8 cores
+when this was written, in its last planted fault: far over the project's
+budget of 60 and close to CI's limit of 120. The three calibration decks, which keep the normal priority while
 every other command bench's runs yield, ran at about 91 % of a core each;
 they end 92 clocks after reset and take 41 to 51 CPU-minutes, so the
 converter alone (one calibration deck, then five DC steps of some 15
