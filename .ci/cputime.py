@@ -49,7 +49,7 @@ def report(out):
             key = (found["config"], found["bench"] or "fault " + found["name"], found["corner"] or "-")
         cpu[key] += seconds
         runs[key] += 1
-        if cwd.endswith("/spec/converter/" + (found["corner"] if found else "") + "/cal"):
+        if found and found["corner"] and cwd.endswith("/spec/converter/" + found["corner"] + "/cal"):
             calibration.append((found["corner"], seconds, last - first))
     lines = ["| configuration | bench | corner | ngspice runs | CPU minutes |", "|---|---|---|---|---|"]
     for key in sorted(cpu):

@@ -32,7 +32,7 @@ with VINP - VINN.
 
 Worst figure of each row over its corners and mismatch samples, from this
 session's CI run (`bash .ci/run` with an empty HOME on a clean clone of
-commit e71cfc0, 2026-12-21 from 06:40; every bench had printed when this table was written, and the run was in its planted faults). Transistor figures are on the
+commit e71cfc0, 2026-12-21 from 06:40; 111 minutes, SIGNOFF PASS for gonbeat and for the drawn vco; the run exited 1 on the CPU-time script, see run times). Transistor figures are on the
 extracted vco (the drawn cell, Magic's C-only extraction with its fingers
 merged) and the schematics of the other blocks, which are not drawn; model
 figures come from the real-number model, on parameters that the model
@@ -128,11 +128,14 @@ Newton iteration in about 14 ms (4600 equations), twice the 7 ms that the
 CI budget of the plan was set on, so every figure here is about twice
 that of the earlier tables.
 
-The table that .ci/run prints at the end of a run (build/cputime.md) was not in when this was written. From the run's ngspice logs: the calibration decks took 47, 41 and 51 minutes of analysis time at tt, ss_cold and ff_hot (200k, 171k and 219k Newton iterations), each at about 91 % of a core; the five DC steps of a corner about 15 CPU-minutes each.
+The table that .ci/run prints at the end of a run (build/cputime.md) was not written in that run (see below). From the run's ngspice logs: the calibration decks took 47, 41 and 51 minutes of analysis time at tt, ss_cold and ff_hot (200k, 171k and 219k Newton iterations), each at about 91 % of a core; the five DC steps of a corner about 15 CPU-minutes each.
 
-The whole of .ci/run had run for about 110 minutes of wall time on 8 cores
-when this was written, in its last planted fault: far over the project's
-budget of 60 and close to CI's limit of 120. The three calibration decks, which keep the normal priority while
+The whole of .ci/run took 111 minutes of wall time on 8 cores (803
+CPU-minutes of user time): far over the project's budget of 60 and close
+to CI's limit of 120. Both configurations ended SIGNOFF PASS; the run
+exited 1 only because .ci/cputime.py stopped on a fault's path without a
+corner and wrote no table (mended after the run, not run through CI
+again). The three calibration decks, which keep the normal priority while
 every other command bench's runs yield, ran at about 91 % of a core each;
 they end 92 clocks after reset and take 41 to 51 CPU-minutes, so the
 converter alone (one calibration deck, then five DC steps of some 15
