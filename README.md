@@ -80,7 +80,7 @@ at ff_hot. Untrimmed P-N ring offset (beat_mc, same run): -0.043 to +0.085 MHz a
 vco (signoff/vco.toml, same run): SIGNOFF PASS, DRC clean, LVS match,
 21,026 um2; its K row (vco_k) 8.41 / 7.69 / 8.95 MHz/V; the planted
 circuit faults ring_pmos_at_nmos_size and r1_fixed_segment_long and the
-layout fault caught. The logic fault decision_compare_off_by_one: caught by ctrl_rtl in a session run (45 failing cases); its CI result was not in when this was written.
+layout fault caught. The logic fault decision_compare_off_by_one: caught by ctrl_rtl in the same run.
 dsp's tests: 54 passed.
 
 Not in CI: the resolution rows mixer_margin, fdc_res_margin and fd_launch
